@@ -1,0 +1,50 @@
+* ldo buffer loop: Tian's probe between gf and gfs with vsns held for ac, beside the composite loop
+.include ../spice/ldo.spice
+.include ldo_probe.inc
+
+.param iload=10m
+vsup sup 0 {vdd}
+
+* buffer loop: vsns follows vout at dc and is held at ac
+rsupa sup vda 0.2
+xbuffer vda 0 vra ena vouta vsnsa gfa gfsa vba vba ldo_probe
+vrefa vrsa 0 0.9
+rrefa vrsa vra 10k
+rena sup ena 1k
+iloada vouta 0 {iload}
+lhold vouta vsnsa 1k
+chold vsnsa 0 1
+vprobea gfsa gfa dc 0 ac 1
+iprobea 0 gfa dc 0 ac 0
+
+* composite loop, for the fast crossover
+rsupb sup vdb 0.2
+xcomposite vdb 0 vrb enb voutb vsnsb gfb gfb vbb vbb ldo_probe
+vrefb vrsb 0 0.9
+rrefb vrsb vrb 10k
+renb sup enb 1k
+iloadb voutb 0 {iload}
+vprobeb vsnsb voutb dc 0 ac 1
+iprobeb 0 voutb dc 0 ac 0
+
+.nodeset v(vouta)=1.4 v(vsnsa)=1.4 v(voutb)=1.4 v(vsnsb)=1.4
+
+.control
+op
+ac dec 40 100k 10g
+let tva = -v(gfa) / v(gfsa)
+let tvb = -v(voutb) / v(vsnsb)
+alter vprobea acmag = 0
+alter iprobea acmag = 1
+alter vprobeb acmag = 0
+alter iprobeb acmag = 1
+ac dec 40 100k 10g
+let iina = -i(vprobea)
+let tia = (1 - iina) / iina
+let iinb = -i(vprobeb)
+let tib = (1 - iinb) / iinb
+let buffer_t = (ac1.tva * tia - 1) / (ac1.tva + tia + 2)
+let composite_t = (ac1.tvb * tib - 1) / (ac1.tvb + tib + 2)
+wrdata buffer_loop.dat buffer_t
+wrdata composite_loop.dat composite_t
+.endc

@@ -1,0 +1,23 @@
+* ldo load step: 0.1 to 10 mA with a 5 ns edge
+.include ../spice/ldo.spice
+
+vsup sup 0 {vdd}
+rsup sup vd 0.2
+xdut vd 0 vr en vout vout ldo
+vref vrs 0 0.9
+rref vrs vr 10k
+ren sup en 1k
+iload vout 0 pwl(0 0.1m 1u 0.1m 1.005u 10m)
+
+.nodeset v(vout)=1.4
+.tran 0.2n 4u
+
+.control
+run
+meas tran vout_before find v(vout) at=0.99u
+meas tran vout_min min v(vout) from=1u to=4u
+meas tran vout_end find v(vout) at=4u
+let undershoot_mv = (vout_before - vout_min) * 1000
+let settle_error_mv = (vout_end - vout_before) * 1000
+print undershoot_mv settle_error_mv
+.endc

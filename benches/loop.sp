@@ -1,0 +1,41 @@
+* ldo composite loop: Tian's probe between vout and vsns
+.include ../spice/ldo.spice
+
+.param iload=10m
+vsup sup 0 {vdd}
+rsup sup vd 0.2
+xdut vd 0 vr en vout vsns ldo
+vref vrs 0 0.9
+rref vrs vr 10k
+ren sup en 1k
+iload vout 0 {iload}
+
+* vsns is the loop input, vout its return
+vprobe vsns vout dc 0 ac 1
+iprobe 0 vout dc 0 ac 0
+
+.nodeset v(vout)=1.4 v(vsns)=1.4
+
+.control
+op
+let iq_ua = (-i(vsup) - @iload[dc]) * 1e6
+print iq_ua
+ac dec 40 100 2g
+let tv = -v(vout) / v(vsns)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 100 2g
+let iin = -i(vprobe)
+let ti = (1 - iin) / iin
+let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let tmag = db(t)
+let tph = 180 / pi * cph(t)
+meas ac crossover_hz when tmag=0 fall=last
+meas ac phase_deg find tph at=crossover_hz
+let pm_deg = 180 + phase_deg
+meas ac f180 when tph=-180 fall=last
+meas ac gain_at_180 find tmag at=f180
+let gain_margin_db = -gain_at_180
+let dc_gain_db = tmag[0]
+print pm_deg crossover_hz gain_margin_db dc_gain_db
+.endc

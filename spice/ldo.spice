@@ -1,0 +1,26 @@
+.include ldo_bias.spice
+.include ldo_ea.spice
+.include ldo_pass_slow.spice
+.include ldo_core.spice
+.include ldo_divider.spice
+.include ldo_cout.spice
+
+.subckt ldo vdd vss vref en vout vsns
+xbias vdd vss en enp enn ib_ea ib_buf ib_fvf ib_psr ldo_bias
+xea vdd vss vref fb gs ib_ea enp enn ldo_ea
+xslow vdd gs vout ldo_pass_slow
+xcore vdd vss vsns vout gs gf gf vb vb ib_buf ib_fvf ib_psr enp enn ldo_core
+xdivider vsns fb vss ldo_divider
+xcout vout vss ldo_cout
+
+* estimated wire loads between blocks
+cw_gs gs vss 60f
+cw_fb fb vss 10f
+cw_vsns vsns vss 20f
+cw_enp enp vss 20f
+cw_enn enn vss 20f
+cw_ib_ea ib_ea vss 10f
+cw_ib_buf ib_buf vss 10f
+cw_ib_fvf ib_fvf vss 10f
+cw_ib_psr ib_psr vss 10f
+.ends ldo

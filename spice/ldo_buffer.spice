@@ -1,0 +1,43 @@
+.subckt ldo_buffer vdd vss x gfs gf ib enp enn
+
+* input pairs
+XM1 up x ntail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low W/L caps the nmos gm for phase margin
+XM2 pmirror gfs ntail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM1
+* the pmos pair well is tied to its sources to keep the body effect off near 0.8 V at ss_cold
+XM3 down x ptail ptail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ wide for gm over the low gate range, input stays near 12 fF
+XM4 nmirror gfs ptail ptail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ matches XM3
+
+* tails
+XM5 ntail ib vss vss sky130_fd_pr__nfet_01v8 w=26 l=1 nf=4 ad=7.54 as=7.54 pd=54.32 ps=54.32 $ 13 x XM7, 65 uA gives over 100 uA of pull-down through the 2 x mirror
+XM6 ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8 ad=15.08 as=15.08 pd=108.64 ps=108.64 $ 13 x XM9, wide for 0.15 V headroom at ss_cold
+
+* bias
+XM7 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA reference diode, long L for mirror accuracy
+XM8 pbias ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, matches XM7
+XM9 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L for mirror accuracy
+XM10 pcasc ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, matches XM7
+XM11 pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow diode, its extra drop leaves XM18 0.3 to 0.5 V
+
+* summing mirrors
+XM12 up up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt keeps the nmos pair drains high at ss_cold, short L for the pole
+XM13 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XM12
+XM14 down pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:1 into the pull-down diode
+XM15 down down vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps the pmos pair drains low at ff_hot
+XM16 nmirror nmirror vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XM15
+XM17 up nmirror vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 into the pull-up diode
+
+* output
+XM18 pmid up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 2 x XM12, a higher ratio costs phase margin
+XM19 gf pcasc pmid vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ cascode flattens XM18 against gf, wide for gf up to vdd - 0.35 V
+XM20 gf down vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 2 x XM15, L = 0.5 for output resistance
+
+* enable
+XM21 gf enp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ holds the pass gate off
+XM22 up enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
+XM23 pmirror enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
+XM24 pbias enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
+XM25 pcasc enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
+XM26 down enn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
+XM27 nmirror enn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
+XM28 ib enn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the bias current if it is still fed
+.ends ldo_buffer

@@ -1,0 +1,21 @@
+.include ldo_buffer.spice
+.include ldo_fvf.spice
+.include ldo_pass_fast.spice
+
+.subckt ldo_core vdd vss vsns vout gs gf gfs vb vbg ib_buf ib_fvf ib_psr enp enn
+xfvf vdd vss vsns x gf gs vb vbg ib_fvf ib_psr enp enn ldo_fvf
+xbuffer vdd vss x gfb gf ib_buf enp enn ldo_buffer
+xfast vdd gf vout ldo_pass_fast
+
+* buffer gain of 1.5, so x stays below vsns when gf nears vdd - 0.4 V at ff 85 C
+XRF gfs gfb vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 50 kOhm
+XRG gfb vss vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kOhm, about 10 uA from gf
+XCF gfs gfb sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 100 fF cancels the divider pole against the buffer input
+XCG gfb vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF with the 12 fF buffer input makes Rf Cf = Rg Cg
+
+* estimated wire loads, removed once the core is drawn
+cw_gf gf vss 80f
+cw_x x vss 5f
+cw_vbg vbg vss 5f
+cw_gfs gfs vss 10f
+.ends ldo_core

@@ -1,0 +1,34 @@
+* slow loop error amplifier
+
+.subckt ldo_ea vdd vss vref fb gs ib enp enn
+
+* bias mirror
+XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ 2 um fingers at 1 uA each set the mirror unit
+XMT tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ 8 uA tail sets the slew current into cc
+
+* input pair
+XM1 mirror vref src_ref vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 20 um^2 for offset, w/l 5 keeps the sources near 0.28 V at ss_cold
+XM2 out1 fb src_fb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 20 um^2 for offset, w/l 5 keeps the sources near 0.28 V at ss_cold
+XR1 src_ref tail vss sky130_fd_pr__res_high_po w=1.41 l=64 $ 15 kOhm degeneration lowers gm so the tail can slew cc at the wanted gbw
+XR2 src_fb tail vss sky130_fd_pr__res_high_po w=1.41 l=64 $ 15 kOhm degeneration lowers gm so the tail can slew cc at the wanted gbw
+
+* mirror load
+XR3 vdd top_ref vss sky130_fd_pr__res_high_po w=1.41 l=51 $ 12 kOhm degeneration, because the load gm would otherwise exceed the pair's and dominate the offset
+XR4 vdd top_fb vss sky130_fd_pr__res_high_po w=1.41 l=51 $ 12 kOhm degeneration, because the load gm would otherwise exceed the pair's and dominate the offset
+XM3 mirror mirror top_ref vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ 48 um^2 for offset, low vov for headroom
+XM4 out1 mirror top_fb vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ 48 um^2 for offset, low vov for headroom
+
+* output stage
+XM6 gs out1 vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.5 nf=6 ad=12.18 as=12.18 pd=87.48 ps=87.48 $ short l keeps the out1 node light for the second pole
+XM7 gs ib vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=30 ad=17.4 as=17.4 pd=137.4 ps=137.4 $ 30 uA sink sets the falling slew into the pass gate
+
+* compensation
+XRZ out1 zero vss sky130_fd_pr__res_high_po w=0.69 l=60 $ about 29 kOhm puts the zero near gbw, which the falling edge needs
+XCC zero gs sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF sets gbw near 5 MHz with the degenerated pair
+
+* disable
+XS1 gs enp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds gs at vdd, no speed needed
+XS2 out1 enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size keeps the load on out1 small
+XS3 ib enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, only grounds the bias gate
+
+.ends ldo_ea

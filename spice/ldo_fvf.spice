@@ -1,0 +1,50 @@
+.subckt ldo_fvf vdd vss vsns x gf gs vb vbg ib ib_psr enp enn
+
+* bias mirror
+XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ receives 5 uA, L 2 for mirror accuracy
+XMBOFF ib enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ turns every mirror off with EN low
+
+* common gate and x load
+XMCG x vbg vsns vsns sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ gm near 0.5 mS at 50 to 130 uA; body on vsns keeps vdd off x
+XRX x vss vss sky130_fd_pr__res_high_po w=0.69 l=22.6 $ 11 kOhm sets A_x with gm_cg and the injection ratio with M_PSR
+XMSX x ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3 $ 50 uA takes the injection current and keeps the common gate biased when x is low at ss -40 C
+
+* supply injection
+XMPR ib_psr ib_psr vsns vsns sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ 1/6 of M_PSR at 5 uA, so the drop on R_D is vdd - vsns
+XMPROFF ib_psr enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ holds M_PSR off with EN low, when vsns falls to 0 V
+XRD vdd psrs vss sky130_fd_pr__res_high_po w=0.69 l=24.5 $ 12 kOhm: the injection is R_X over R_D, a ratio of like resistors
+XMPSR x ib_psr psrs vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ 1/gm near 1.4 kOhm at 30 uA, small against R_D
+
+* vb preset by a replica of the common gate
+XMREP vr vr vsns vsns sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ 1/10 of the common gate
+XMRS vr ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.8 ps=3.8 $ 4 uA floor of the replica current
+XRVB vr vb vss sky130_fd_pr__res_high_po w=0.35 l=430 $ 400 kOhm with 10 pF keeps vb quiet above 40 kHz
+XCVB vb vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ filter returned to vss, so vb does not follow vdd
+XMVBOFF vb enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* bounded trim: a pair steers up to 32 uA into the replica
+XMTT tt ib vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=2 nf=4 ad=3.71 as=3.71 pd=27.9 ps=27.9 $ 32 uA tail bounds the trim range
+XMTA vr ib tt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ reference side at the bias diode voltage
+XMTB vdd vt tt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ vt above the reference dumps trim current
+
+* tracking integrator, referred to the bias diode so vt starts at mid range
+XCT vt ib sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF with about 1 nS keeps the tracking crossover under 10 kHz at every load
+XMTOFF vt enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* tracking ota, gf against gs
+XMOB1 ob2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ about 250 nA
+XMOB2 ob2 ob2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMOBOFF ob2 enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMOT ot ob2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ about 5 nA tail: the plant gain reaches 50 dB at light load
+XMOF og gf ot vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2 $ 8 times XMOS: balances with gf 75 mV above gs, so the slow section keeps a share at light load
+XMOS os gs ot vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.3 ps=1.3 $ weak inversion pair works up to 1.55 V at ff 85 C
+XMOLF og og vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMOLS os os vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMOUF vt og vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ 1/80 of the gf side sinks from vt; the kit model fails near zero bias at w 0.42, l 20, ss
+XMOUS om os vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ 1/80 of the gs side
+XMOMD om om vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMOMO vt om vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ sources the gs side into vt
+
+* estimated wire load, removed once the core is drawn
+cw_vb vb vss 5f
+.ends ldo_fvf
