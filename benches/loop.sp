@@ -32,8 +32,11 @@ let tmag = db(t)
 let tph = 180 / pi * cph(t)
 meas ac crossover_hz when tmag=0 fall=last
 meas ac phase_deg find tph at=crossover_hz
-let pm_deg = 180 + phase_deg
-meas ac f180 when tph=-180 fall=last
+* zeros below the crossover can lift the continuous phase past 0, so the lag is taken between -360 and 0
+let lag_deg = phase_deg - 360 * ceil(phase_deg / 360)
+let pm_deg = 180 + lag_deg
+let phase_180 = phase_deg - pm_deg
+meas ac f180 when tph=phase_180 fall=last
 meas ac gain_at_180 find tmag at=f180
 let gain_margin_db = -gain_at_180
 let dc_gain_db = tmag[0]
