@@ -11,7 +11,7 @@ xfast vdd gf vout ldo_pass_fast
 XRF gfs gfb vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 50 kOhm
 XRG gfb gfr vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kOhm, about 10 uA from gf
 XMRG gfr enp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ opens the divider with EN low, when gf sits at vdd
-XCF gfs gfb sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 100 fF cancels the divider pole against the buffer input
+XCF gfs gfb sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ 120 fF, a fifth over the value that cancels the divider pole, lowers the gain above 30 MHz for phase margin at ss -40 C
 XCG gfb vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF with the 12 fF buffer input makes Rf Cf = Rg Cg
 
 * estimated wire loads, removed once the core is drawn

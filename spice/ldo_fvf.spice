@@ -11,7 +11,7 @@ XMSX x ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.3 ps
 
 * supply injection
 XMPR ib_psr ib_psr vsns vsns sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ 1/6 of M_PSR at 5 uA, so the drop on R_D is vdd - vsns
-XRD vdd psrd vss sky130_fd_pr__res_high_po w=0.69 l=24.5 $ 12 kOhm: the injection is R_X over R_D, a ratio of like resistors
+XRD vdd psrd vss sky130_fd_pr__res_high_po w=0.69 l=18 $ 9 kOhm: the injection is R_X over R_D, a ratio of like resistors, set 20 % strong so gf over-follows vdd and cancels part of the fast section gds
 XMPSW psrs enn psrd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ opens the injection with EN low; a pull-up on the gate would forward-bias the replica's well
 XMPSR x ib_psr psrs vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ 1/gm near 1.4 kOhm at 30 uA, small against R_D
 
