@@ -21,6 +21,7 @@ let psr = db(v(vout) / v(vd))
 meas ac psr_db max psr from=10k to=10meg
 meas ac psr_1mhz_db find psr at=1meg
 meas ac psr_hf_db max psr from=10meg to=200meg
-meas ac psr_peak_hz when psr=psr_db
-print psr_db psr_1mhz_db psr_hf_db
+let vb_ripple = db(v(xdut.vb) / v(vd))
+meas ac vb_db max vb_ripple from=10k to=10meg
+print psr_db psr_1mhz_db psr_hf_db vb_db
 .endc
