@@ -6,24 +6,24 @@ XMBOFF ib enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 
 * common gate and x load
 XMCG x vbg vsns vsns sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ gm near 0.5 mS at 50 to 130 uA; body on vsns keeps vdd off x
-XRX x vss vss sky130_fd_pr__res_high_po w=0.69 l=22.6 $ 11 kOhm sets A_x with gm_cg and the injection ratio with M_PSR
-XMSX x ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3 $ 50 uA takes the injection current and keeps the common gate biased when x is low at ss -40 C
+XRX x vss vss sky130_fd_pr__res_high_po w=0.69 l=26.7 $ 13 kOhm sets A_x with gm_cg, and the injection against R_D
+XMSX x ib vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 nf=6 ad=9.86 as=9.86 pd=71.5 ps=71.5 $ 89 uA takes the injection current and keeps 40 uA or more in the common gate at ss -40 C
 
 * supply injection
-XMPR ib_psr ib_psr vsns vsns sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ 1/6 of M_PSR at 5 uA, so the drop on R_D is vdd - vsns
-XRD vdd psrd vss sky130_fd_pr__res_high_po w=0.69 l=18 $ 9 kOhm: the injection is R_X over R_D, a ratio of like resistors, set 20 % strong so gf over-follows vdd and cancels part of the fast section gds
+XMPR ib_psr ib_psr vsns vsns sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 1/6 of M_PSR at 5 uA, so the drop on R_D is about vdd - vsns
+XRD vdd psrd vss sky130_fd_pr__res_high_po w=0.69 l=11.5 $ 5.9 kOhm: the injection is R_X over R_D, a ratio of like resistors, set for the least ripple at tt, where gf over-follows vdd and cancels part of the fast section gds
 XMPSW psrs enn psrd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ opens the injection with EN low; a pull-up on the gate would forward-bias the replica's well
-XMPSR x ib_psr psrs vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ 1/gm near 1.4 kOhm at 30 uA, small against R_D
+XMPSR x ib_psr psrs psrs sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ well on its source, so vdd reaches x only through R_D; 1/gm near 1 kOhm at 60 uA
 
 * vb preset by a replica of the common gate
-XMREP vr vr vsns vsns sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ 1/10 of the common gate
-XMRS vr ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.8 ps=3.8 $ 4 uA floor of the replica current
+XMREP vr vr vsns vsns sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.7 ps=1.7 $ 1/20 of the common gate
+XMRS vr ib vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.23 as=0.23 pd=2.2 ps=2.2 $ 2 uA floor of the replica current
 XRVB vr vb vss sky130_fd_pr__res_high_po w=0.35 l=430 $ 400 kOhm with 10 pF keeps vb quiet above 40 kHz
 XCVB vb vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ filter returned to vss, so vb does not follow vdd
 XMVBOFF vb enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* bounded trim: a pair steers up to 32 uA into the replica
-XMTT tt ib vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=2 nf=4 ad=3.71 as=3.71 pd=27.9 ps=27.9 $ 32 uA tail bounds the trim range
+* bounded trim: a pair steers up to 16 uA into the replica
+XMTT tt ib vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=2 nf=2 ad=1.86 as=1.86 pd=14 ps=14 $ 16 uA tail bounds the trim range
 XMTA vr ib tt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ reference side at the bias diode voltage
 XMTB vdd vt tt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ vt above the reference dumps trim current
 
@@ -36,7 +36,7 @@ XMOB1 ob2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.4
 XMOB2 ob2 ob2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMOBOFF ob2 enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMOT ot ob2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ about 5 nA tail: the plant gain reaches 50 dB at light load
-XMOF og gf ot vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2 $ 8 times XMOS: balances with gf 75 mV above gs, so the slow section keeps a share at light load
+XMOF og gf ot vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=2 ad=0.87 as=0.87 pd=7.2 ps=7.2 $ 6 times XMOS: balances with gf about 65 mV above gs, so the slow section keeps a share at light load
 XMOS os gs ot vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.3 ps=1.3 $ weak inversion pair works up to 1.55 V at ff 85 C
 XMOLF og og vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMOLS os os vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
