@@ -1,26 +1,49 @@
-* ldo_buffer input range over the pass-gate swing
+* ldo_buffer input range over the pass-gate swing of the regulator
+.include ../spice/ldo.spice
 .include ../spice/ldo_buffer.spice
 
-.param gf_lo=0.35 gf_hi=1.3
-.param x_start={gf_lo-0.05} x_stop={gf_hi+0.05}
+* two regulators give the range of x, the buffer input, at 10 mA and 0.1 mA
+vsup sup 0 {vdd}
+rsupl sup vdl 0.2
+xlight vdl 0 vrl enl voutl voutl ldo
+vrefl vrsl 0 0.9
+rrefl vrsl vrl 10k
+renl sup enl 1k
+iloadl voutl 0 0.1m
+rsuph sup vdh 0.2
+xheavy vdh 0 vrh enh vouth vouth ldo
+vrefh vrsh 0 0.9
+rrefh vrsh vrh 10k
+renh sup enh 1k
+iloadh vouth 0 10m
 
-vsup vdd 0 {vdd}
-iib 0 ib 5u
-ven enp 0 {vdd}
-venn enn 0 0
-vsweep sweep 0 0
-bx xs 0 v={x_start + (x_stop - x_start)*v(sweep)}
+* the buffer alone in unity feedback, biased by its own bias block, swept over that range
+rsupb sup vdb 0.2
+xbias vdb 0 enb enp enn ib_ea ib_buf ib_fvf ib_psr ldo_bias
+renb sup enb 1k
+vcm xs 0 0.6
 rx xs x 11k
-xdut vdd 0 x gf gf ib enp enn ldo_buffer
-xpass vout gf vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=116 as=116 pd=846.4 ps=846.4
+xdut vdb 0 x gf gf ib_buf enp enn ldo_buffer
+xpass vout gf vdb vdb sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=116 as=116 pd=846.4 ps=846.4
 vout vout 0 1.4
 
+.nodeset v(voutl)=1.4 v(vouth)=1.4
+
 .control
+op
+let x_low = v(xheavy.xcore.x)
+let x_high = v(xlight.xcore.x)
+let gate_low = v(xheavy.gf)
+let gate_high = v(xlight.gf)
+print x_low x_high gate_low gate_high
+* widened by 50 mV each way, more than 50 mV of gate swing at the buffer's gain of 1.5
+let sweep_low = x_low - 0.05
+let sweep_high = x_high + 0.05
 save v(x) v(gf)
 save @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm6.msky130_fd_pr__pfet_01v8[id]
-dc vsweep 0 1 2m
+dc vcm $&sweep_low $&sweep_high 2m
 
 * pair currents against the larger tail
 let npair = abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[id])
@@ -31,10 +54,7 @@ let tail = ntail
 if ptail > ntail
   let tail = ptail
 end
-let share = 100*(npair + ppair)/tail
+let share = 100 * (npair + ppair) / tail
 let conducting_min_pct = vecmin(share)
-let follow_max_mv = 1000*vecmax(abs(v(gf) - v(x)))
 print conducting_min_pct
-print follow_max_mv
 .endc
-.end
