@@ -8,11 +8,11 @@ xbuffer vdd vss x gfb gf ib_buf enp enn ldo_buffer
 xfast vdd gf vout ldo_pass_fast
 
 * buffer gain of 1.5, so x stays below vsns when gf nears vdd - 0.4 V at ff 85 C
-XRF gfs gfb vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 50 kOhm
-XRG gfb gfr vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kOhm, about 10 uA from gf
+XRF gfs gfb vss sky130_fd_pr__res_high_po w=0.35 l=106 $ 100 kOhm
+XRG gfb gfr vss sky130_fd_pr__res_high_po w=0.35 l=215 $ 200 kOhm, about 5 uA from gf
 XMRG gfr enp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ opens the divider with EN low, when gf sits at vdd
-XCF gfs gfb sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ 120 fF, a fifth over the value that cancels the divider pole, lowers the gain above 30 MHz for phase margin at ss -40 C
-XCG gfb vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF with the 12 fF buffer input makes Rf Cf = Rg Cg
+XCF gfs gfb sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85 $ 72 fF, a fifth over the value that cancels the divider pole, lowers the gain above 20 MHz for phase margin at ss -40 C
+XCG gfb vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ 18 fF with the 12 fF buffer input makes Rf Cf = Rg Cg
 
 * estimated wire loads, removed once the core is drawn
 cw_gf gf vss 80f

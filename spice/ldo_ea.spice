@@ -20,7 +20,7 @@ XM4 out1 mirror top_fb vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=4 ad=6.96 as=6.96
 
 * output stage
 XM6 gs out1 vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.5 nf=6 ad=12.18 as=12.18 pd=87.48 ps=87.48 $ short l keeps the out1 node light for the second pole
-XM7 gs ib vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=30 ad=17.4 as=17.4 pd=137.4 ps=137.4 $ 30 uA sink sets the falling slew into the pass gate
+XM7 gs ib vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=24 ad=13.9 as=13.9 pd=110 ps=110 $ 24 uA sink sets the falling slew into the pass gate
 
 * compensation
 XRZ out1 zero vss sky130_fd_pr__res_high_po w=0.69 l=60 $ about 29 kOhm puts the zero near gbw, which the falling edge needs
