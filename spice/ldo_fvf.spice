@@ -5,9 +5,9 @@ XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 
 XMBOFF ib enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ turns every mirror off with EN low
 
 * common gate and x load
-XMCG x vbg vsns vsns sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ gm near 0.5 mS at 50 to 130 uA; body on vsns keeps vdd off x
+XMCG x vbg vsns vsns sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3 $ wide for a low saturation drop, so x can near 1.1 V at ff 85 C and light load; body on vsns keeps vdd off x
 XRX x vss vss sky130_fd_pr__res_high_po w=0.69 l=26.7 $ 13 kOhm sets A_x with gm_cg, and the injection against R_D
-XMSX x ib vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 nf=6 ad=9.86 as=9.86 pd=71.5 ps=71.5 $ 89 uA takes the injection current and keeps 40 uA or more in the common gate at ss -40 C
+XMSX x ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=6 ad=9.86 as=9.86 pd=71.5 ps=71.5 $ 63 uA takes the injection current and leaves the common gate 30 to 60 uA
 
 * supply injection
 XMPR ib_psr ib_psr vsns vsns sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 1/6 of M_PSR at 5 uA, so the drop on R_D is about vdd - vsns
@@ -16,16 +16,16 @@ XMPSW psrs enn psrd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 XMPSR x ib_psr psrs psrs sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ well on its source, so vdd reaches x only through R_D; 1/gm near 1 kOhm at 60 uA
 
 * vb preset by a replica of the common gate
-XMREP vr vr vsns vsns sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.7 ps=1.7 $ 1/20 of the common gate
+XMREP vr vr vsns vsns sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ 1/10 of the common gate: the trim range of 2 to 18 uA covers 0.1 mA at ff 85 C and 10 mA at ss -40 C
 XMRS vr ib vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.23 as=0.23 pd=2.2 ps=2.2 $ 2 uA floor of the replica current
-XRVB vr vb vss sky130_fd_pr__res_high_po w=0.35 l=430 $ 400 kOhm with 10 pF keeps vb quiet above 40 kHz
+XRVB vr vb vss sky130_fd_pr__res_high_po w=0.35 l=322 $ 300 kOhm with 10 pF: vb quiet above 50 kHz, yet settled well before the 20 us load step after a ramp
 XCVB vb vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ filter returned to vss, so vb does not follow vdd
 XMVBOFF vb enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * bounded trim: a pair steers up to 16 uA into the replica
 XMTT tt ib vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=2 nf=2 ad=1.86 as=1.86 pd=14 ps=14 $ 16 uA tail bounds the trim range
 XMTA vr ib tt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ reference side at the bias diode voltage
-XMTB vdd vt tt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ vt above the reference dumps trim current
+XMTB vdd vt tt vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ 4 times XMTA, so the preset at mid range dumps most of the trim and starts the fast section on
 
 * tracking integrator, referred to the bias diode so vt starts at mid range
 XCT vt ib sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF with about 1 nS keeps the tracking crossover under 10 kHz at every load
