@@ -27,9 +27,9 @@ XM16 nmirror nmirror vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 
 XM17 up nmirror vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 into the pull-up diode
 
 * output
-XM18 pmid up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=3 ad=4.35 as=4.35 pd=31.7 ps=31.7 $ 2.5 x XM12 widens the buffer loop for the fast loop's margin at ss -40 C; a higher ratio costs the buffer's own margin
+XM18 pmid up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=3 ad=5.22 as=5.22 pd=37.7 ps=37.7 $ 3 x XM12 widens the buffer loop for the fast loop's margin at ss -40 C; a higher ratio costs the buffer's own margin
 XM19 gf pcasc pmid vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ cascode flattens XM18 against gf, wide for gf up to vdd - 0.35 V
-XM20 gf down vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.7 ps=41.7 $ 2.5 x XM15, L = 0.5 for output resistance
+XM20 gf down vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 $ 3 x XM15, L = 0.5 for output resistance
 
 * enable
 XM21 gf enp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ holds the pass gate off
