@@ -1,10 +1,10 @@
 CONFIG := signoff/letsplit.toml
-TYPICAL := dc psr loop buffer_loop tracking_loop loadstep startup bias_start supply
+TYPICAL := dc psr loop buffer_loop tracking_loop buffer_range loadstep startup bias_start supply
 
 .PHONY: sim test unit netlists
 
 sim:
-	signoff sim $(CONFIG) $(TYPICAL) --corner tt
+	signoff sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
 
 test:
 	signoff run $(CONFIG)
