@@ -56,6 +56,10 @@ cenn3 enn3 0 50f
 op
 let iref = i(vprobe3)
 let iref_ua = iref*1e6
+* a reference stuck near zero current would turn every percentage into a pass
+if iref_ua < 1
+  echo "Error: the reference operating point carries no bias current"
+end
 * the three sourced outputs carry equal loads
 let ibias_on_ua = (i(vpin3) - 3*i(vprobe3))*1e6
 print iref_ua

@@ -31,6 +31,13 @@ iprobeb 0 voutb dc 0 ac 0
 
 .control
 op
+* a regulator parked away from 1.4 V would make every figure below meaningless
+if abs(v(vouta) - 1.4) > 0.07
+  echo "Error: VOUT of the buffer-loop regulator is not at the designed operating point"
+end
+if abs(v(voutb) - 1.4) > 0.07
+  echo "Error: VOUT of the composite-loop regulator is not at the designed operating point"
+end
 ac dec 40 100k 10g
 let tva = -v(gfa) / v(gfsa)
 let tvb = -v(voutb) / v(vsnsb)

@@ -36,6 +36,13 @@ let x_high = v(xlight.xcore.x)
 let gate_low = v(xheavy.gf)
 let gate_high = v(xlight.gf)
 print x_low x_high gate_low gate_high
+* a regulator parked away from 1.4 V would make every figure below meaningless
+if abs(v(voutl) - 1.4) > 0.07
+  echo "Error: VOUT at 0.1 mA is not at the designed operating point"
+end
+if abs(v(vouth) - 1.4) > 0.07
+  echo "Error: VOUT at 10 mA is not at the designed operating point"
+end
 * widened by 50 mV each way, more than 50 mV of gate swing at the buffer's gain of 1.5
 let sweep_low = x_low - 0.05
 let sweep_high = x_high + 0.05

@@ -15,6 +15,10 @@ iload vout 0 10m
 .control
 run
 meas tran vout_avg avg v(vout) from=15u to=20u
+* a sample parked away from 1.4 V would still give a small sigma
+if abs(vout_avg - 1.4) > 0.07
+  echo "Error: VOUT is not at the designed operating point"
+end
 let vout_mv = vout_avg * 1000
 print vout_mv
 .endc

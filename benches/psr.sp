@@ -15,6 +15,10 @@ iload vout 0 {iload}
 .control
 op
 let iq_ua = (-i(vsup) - @iload[dc]) * 1e6
+* a regulator parked away from 1.4 V would make every figure below meaningless
+if abs(v(vout) - 1.4) > 0.07
+  echo "Error: VOUT is not at the designed operating point"
+end
 print iq_ua
 ac dec 40 1k 1g
 let psr = db(v(vout) / v(vd))

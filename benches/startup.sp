@@ -23,12 +23,16 @@ ven2 ens2 0 dc {vdd} pwl(0 {vdd} 2u {vdd} 2.001u 0 40u 0 40.001u {vdd})
 ren2 ens2 en2 1k
 rload2 vout2 0 {1.4 / iload}
 
-.nodeset v(vout1)=1.4 v(vout2)=1.4
+.nodeset v(vout1)=1.4 v(vout2)=1.4 v(xramp.xbias.ng)=0.73 v(xramp.xbias.pg)=1.0 v(xenable.xbias.ng)=0.73 v(xenable.xbias.pg)=1.0
 
 .control
 op
 let settled1 = v(vout1)
 let settled2 = v(vout2)
+* the reference must be the designed state, or a start-up stuck in the same wrong state reads 0 %
+if abs(settled1 - 1.4) > 0.07
+  echo "Error: the reference is not at the designed operating point"
+end
 print settled1 settled2
 tran 5n 46u
 meas tran ramp_vout find v(vout1) at=6u
@@ -40,6 +44,11 @@ let vout_error_pct = abs(ramp_vout - op1.settled1) / op1.settled1 * 100
 print vout_error_pct
 let vout_error_pct = abs(enable_vout - op1.settled2) / op1.settled2 * 100
 print vout_error_pct
-let step_undershoot_mv = (before_step - step_min) * 1000
-print step_undershoot_mv off_vout
+* the step is judged only from a settled VOUT, so a regulator that drifts before 20 us gives no figure
+let step_error_pct = abs(before_step - op1.settled1) / op1.settled1 * 100
+print step_error_pct off_vout
+if step_error_pct < 2
+  let step_undershoot_mv = (before_step - step_min) * 1000
+  print step_undershoot_mv
+end
 .endc

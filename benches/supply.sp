@@ -26,6 +26,11 @@ ren2 ens2 en2 1k
 .control
 run
 meas tran isup_on avg i(vsup1) from=15u to=20u
+meas tran vout_on avg v(vout1) from=15u to=20u
+* a regulator parked away from 1.4 V would make every figure below meaningless
+if abs(vout_on - 1.4) > 0.07
+  echo "Error: VOUT of the enabled regulator is not at the designed operating point"
+end
 meas tran isup_off avg i(vsup2) from=15u to=20u
 let iq_ua = (isup_on - @iload[dc]) * 1e6
 let off_ua = isup_off * 1e6

@@ -20,6 +20,10 @@ iprobe 0 vb dc 0 ac 0
 .control
 op
 let iq_ua = (-i(vsup) - @iload[dc]) * 1e6
+* a regulator parked away from 1.4 V would make every figure below meaningless
+if abs(v(vout) - 1.4) > 0.07
+  echo "Error: VOUT is not at the designed operating point"
+end
 print iq_ua
 ac dec 40 1 100meg
 let tv = -v(vb) / v(vbg)

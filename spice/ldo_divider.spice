@@ -1,6 +1,6 @@
 .subckt ldo_divider vsns fb vss
 * top string, 5 units
-XR1 vsns t1 vss sky130_fd_pr__res_high_po w=0.35 l=29.5 $ 400 kOhm total keeps the divider near 3.5 uA
+XR1 vsns t1 vss sky130_fd_pr__res_high_po w=0.35 l=29.5 $ 420 kOhm total keeps the divider near 3.3 uA
 XR2 t1 t2 vss sky130_fd_pr__res_high_po w=0.35 l=29.5
 XR3 t2 t3 vss sky130_fd_pr__res_high_po w=0.35 l=29.5
 XR4 t3 t4 vss sky130_fd_pr__res_high_po w=0.35 l=29.5

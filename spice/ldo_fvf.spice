@@ -7,25 +7,25 @@ XMBOFF ib enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * common gate and x load
 XMCG x vbg vsns vsns sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3 $ wide for a low saturation drop, so x can near 1.1 V at ff 85 C and light load; body on vsns keeps vdd off x
 XRX x vss vss sky130_fd_pr__res_high_po w=0.69 l=26.7 $ 13 kOhm sets A_x with gm_cg, and the injection against R_D
-XMSX x ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=6 ad=9.86 as=9.86 pd=71.5 ps=71.5 $ 63 uA takes the injection current and leaves the common gate 30 to 60 uA
+XMSX x ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=6 ad=6.96 as=6.96 pd=51.5 ps=51.5 $ 67 uA at tt (44 to 104 over the corners) takes the injection current and leaves the common gate 34 to 120 uA
 
 * supply injection
 XMPR ib_psr ib_psr vsns vsns sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 1/6 of M_PSR at 5 uA, so the drop on R_D is about vdd - vsns
 XRD vdd psrd vss sky130_fd_pr__res_high_po w=0.69 l=11.2 $ 5.8 kOhm: the injection is R_X over R_D, a ratio of like resistors, set for the least ripple at tt, where gf over-follows vdd and cancels part of the fast section gds
 XMPSW psrs enn psrd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ opens the injection with EN low; a pull-up on the gate would forward-bias the replica's well
-XMPSR x ib_psr psrs psrs sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ well on its source, so vdd reaches x only through R_D; 1/gm near 1 kOhm at 60 uA
+XMPSR x ib_psr psrs psrs sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ well on its source, so vdd reaches x only through R_D; 1/gm near 2 kOhm at 52 uA
 
 * vb preset by a replica of the common gate
 XMREP vr vr vsns vsns sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ 1/10 of the common gate: the trim range of 2 to 18 uA covers 0.1 mA at ff 85 C and 10 mA at ss -40 C
 XMRS vr ib vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.23 as=0.23 pd=2.2 ps=2.2 $ 2 uA floor of the replica current
-XRVB vr vb vss sky130_fd_pr__res_high_po w=0.35 l=322 $ 300 kOhm with 10 pF: vb quiet above 50 kHz, yet settled well before the 20 us load step after a ramp
+XRVB vr vb vss sky130_fd_pr__res_high_po w=0.35 l=215 $ 200 kOhm with 10 pF: vb quiet above 80 kHz, and settled within a few us of power-up so the common gate leaves triode
 XCVB vb vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ filter returned to vss, so vb does not follow vdd
 XMVBOFF vb enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum switch, discharges vb so enable starts from the preset
 
 * bounded trim: a pair steers up to 16 uA into the replica
 XMTT tt ib vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=2 nf=2 ad=1.86 as=1.86 pd=14 ps=14 $ 16 uA tail bounds the trim range
-XMTA vr ib tt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ reference side at the bias diode voltage
-XMTB vdd vt tt vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ 4 times XMTA, so the preset at mid range dumps most of the trim and starts the fast section on
+XMTA vr ib tt vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ 4 times XMTB: at the preset most of the trim flows in the replica, the fast-off side, so VOUT cannot creep up at light load while the trim settles
+XMTB vdd vt tt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ vt above the reference dumps trim current
 
 * tracking integrator, referred to the bias diode so vt starts at mid range
 XCT vt ib sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF with about 1 nS keeps the tracking crossover under 10 kHz at every load
@@ -36,8 +36,8 @@ XMOB1 ob2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.4
 XMOB2 ob2 ob2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ long L for mirror accuracy at 250 nA
 XMOBOFF ob2 enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum switch
 XMOT ot ob2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ about 5 nA tail: the plant gain reaches 50 dB at light load
-XMOF og gf ot vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=2 ad=0.87 as=0.87 pd=7.2 ps=7.2 $ 6 times XMOS: balances with gf about 65 mV above gs, so the slow section keeps a share at light load
-XMOS os gs ot vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.3 ps=1.3 $ weak inversion pair works up to 1.55 V at ff 85 C
+XMOF og gf ot vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=2 ad=0.87 as=0.87 pd=7.2 ps=7.2 $ 6 times XMOS: balances with gf 60 to 100 mV above gs over the corners, so the slow section keeps a share at light load
+XMOS os gs ot vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ weak inversion pair works up to 1.55 V at ff 85 C
 XMOLF og og vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ diode of the gf side, sized with XMOUF for the 1/80 ratio
 XMOLS os os vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ matches XMOLF
 XMOUF vt og vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ 1/80 of the gf side sinks from vt; the kit model fails near zero bias at w 0.42, l 20, ss

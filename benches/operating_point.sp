@@ -1,0 +1,39 @@
+* ldo operating points at 0.1 and 10 mA: the currents and gains that the netlist comments quote
+.include ../spice/ldo.spice
+
+vsup sup 0 {vdd}
+rsupl sup vdl 0.2
+xlight vdl 0 vrl enl voutl voutl ldo
+vrefl vrsl 0 0.9
+rrefl vrsl vrl 10k
+renl sup enl 1k
+iloadl voutl 0 0.1m
+rsuph sup vdh 0.2
+xheavy vdh 0 vrh enh vouth vouth ldo
+vrefh vrsh 0 0.9
+rrefh vrsh vrh 10k
+renh sup enh 1k
+iloadh vouth 0 10m
+
+.nodeset v(voutl)=1.4 v(vouth)=1.4
+
+.control
+op
+let cg_light_ua = @m.xlight.xcore.xfvf.xmcg.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+let cg_heavy_ua = @m.xheavy.xcore.xfvf.xmcg.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+let cg_gm_heavy_ms = @m.xheavy.xcore.xfvf.xmcg.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e3
+let cg_gds_light_ms = @m.xlight.xcore.xfvf.xmcg.msky130_fd_pr__pfet_01v8_lvt[gds] * 1e3
+let sink_ua = @m.xheavy.xcore.xfvf.xmsx.msky130_fd_pr__nfet_01v8[id] * 1e6
+let injector_ua = abs(@m.xheavy.xcore.xfvf.xmpsr.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let injector_gm_ms = @m.xheavy.xcore.xfvf.xmpsr.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e3
+let fast_share_pct = abs(@m.xheavy.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[id]) / (abs(@m.xheavy.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xheavy.xslow.xm1.msky130_fd_pr__pfet_01v8[id])) * 100
+let fast_gds_heavy_ms = @m.xheavy.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[gds] * 1e3
+let x_light = v(xlight.xcore.x)
+let x_heavy = v(xheavy.xcore.x)
+let gf_light = v(xlight.gf)
+let gs_light = v(xlight.gs)
+let gf_heavy = v(xheavy.gf)
+let gs_heavy = v(xheavy.gs)
+print cg_light_ua cg_heavy_ua cg_gm_heavy_ms cg_gds_light_ms sink_ua injector_ua injector_gm_ms
+print fast_share_pct fast_gds_heavy_ms x_light x_heavy gf_light gs_light gf_heavy gs_heavy
+.endc
