@@ -1,5 +1,5 @@
 CONFIG := signoff/letsplit.toml
-TYPICAL := dc psr loop buffer_loop tracking_loop loadstep startup bias_start supply
+TYPICAL := dc psr loop buffer_loop tracking_loop buffer_range loadstep startup bias_start supply
 
 .PHONY: sim test unit netlists
 

@@ -21,7 +21,7 @@ iloadh vouth 0 10m
 rsupb sup vdb 0.2
 xbias vdb 0 enb enp enn ib_ea ib_buf ib_fvf ib_psr ldo_bias
 renb sup enb 1k
-vcm xs 0 0.6
+vcm xs 0 pwl(0 0.6 1u 0.6)
 rx xs x 11k
 xdut vdb 0 x gf gf ib_buf enp enn ldo_buffer
 xpass vout gf vdb vdb sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=116 as=116 pd=846.4 ps=846.4
@@ -46,11 +46,16 @@ end
 * widened by 50 mV each way, more than 50 mV of gate swing at the buffer's gain of 1.5
 let sweep_low = x_low - 0.05
 let sweep_high = x_high + 0.05
-save v(x) v(gf)
+save v(xs) v(x) v(gf)
 save @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm6.msky130_fd_pr__pfet_01v8[id]
-dc vcm $&sweep_low $&sweep_high 2m
+* a slow ramp in place of a dc sweep: each dc point had to solve both regulators again from gmin stepping
+alter @vcm[pwl] = [ 0 $&sweep_low 20u $&sweep_high ]
+tran 20n 20u
+if vecmin(v(xs)) > op1.sweep_low + 0.001 or vecmax(v(xs)) < op1.sweep_high - 0.001
+  echo "Error: the input ramp did not cover the range"
+end
 
 * pair currents against the larger tail
 let npair = abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[id])
