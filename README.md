@@ -1,6 +1,6 @@
 # Letsplit-ldo
 
-Letsplit-ldo is a 1.4 V, 10 mA low-dropout regulator for the analog rail of a CMOS image sensor's column readout, built on the SKY130 1.8 V devices. It runs from 1.7 to 1.95 V and -40 to 85 C into loads of 0.1 to 10 mA with 300 pF of MIM output capacitance. The PMOS pass device is split in two sections that share VOUT. A long-channel slow section, driven by a two-stage Miller error amplifier, sets the DC value. A minimum-length fast section, driven through a rail-to-rail buffer by a flipped-voltage-follower (FVF) stage, holds VOUT at high frequency with the output pole dominant. A supply-injection device (M_PSR) puts the supply ripple on the fast gate, so the fast section's source-gate voltage stays still. The design is a first cut on transistors and is not signed off. Every built row is met at the typical corner, with the supply rejection at -27.7 dB, but the supply rejection is still missed at the other three corners and the undershoot at ff_hot (see Results).
+Letsplit-ldo is a 1.4 V, 10 mA low-dropout regulator for the analog rail of a CMOS image sensor's column readout, built on the SKY130 1.8 V devices. It runs from 1.7 to 1.95 V and -40 to 85 C into loads of 0.1 to 10 mA with 300 pF of MIM output capacitance. The PMOS pass device is split in two sections that share VOUT. A long-channel slow section, driven by a two-stage Miller error amplifier, sets the DC value. A minimum-length fast section, driven through a rail-to-rail buffer by a flipped-voltage-follower (FVF) stage, holds VOUT at high frequency with the output pole dominant. A supply-injection device (M_PSR) puts the supply ripple on the fast gate, so the fast section's source-gate voltage stays still. The design is a first cut on transistors and is not signed off. Every built row is met at the typical corner, with the supply rejection at -28.6 dB, but the supply rejection is still missed at ss_cold and ff_hot and the undershoot at ff_hot (see Results).
 
 ## Block diagram
 
@@ -28,26 +28,26 @@ All figures are from the schematic netlists (with estimated wire loads), from on
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| psr | <= -26 dB | -27.74 | -24.51 | -25.39 | -10.84 | missed |
-| psr_hf | <= -15 dB | -12.62 | -11.17 | -13.55 | -13.9 | missed (stretch) |
-| undershoot | <= 120 mV | 107.3 | 106.1 | 114.7 | 145.3 | missed |
-| regulation | <= 12 mV | 0.5113 | 0.3953 | 0.3647 | 0.8312 | met |
+| psr | <= -26 dB | -28.62 | -24.9 | -26.16 | -8.948 | missed |
+| psr_hf | <= -15 dB | -12.96 | -11.52 | -13.94 | -14.24 | missed (stretch) |
+| undershoot | <= 120 mV | 107.2 | 105.7 | 114.4 | 145.8 | missed |
+| regulation | <= 12 mV | 0.5112 | 0.3953 | 0.3646 | 0.8309 | met |
 | vout_typical | <= 1 % | 0.1575 |  |  |  | met |
 | vout | <= 2 % | 0.1575 | 0.1195 | 0.1558 | 0.2128 | met |
 | vout_sigma | <= 8 mV | 3.113 |  |  |  | met |
-| phase_margin | >= 45 deg | 55.42 | 47.77 | 59.15 | 64.47 | met |
-| buffer_phase_margin | >= 45 deg | 66.08 | 70.92 | 67.5 | 68.28 | met |
-| tracking_phase_margin | >= 45 deg | 85.18 | 87.03 | 88.95 | 85.21 | met |
+| phase_margin | >= 45 deg | 56.42 | 48.81 | 60.14 | 65.24 | met |
+| buffer_phase_margin | >= 45 deg | 65.88 | 70.81 | 67.27 | 68.14 | met |
+| tracking_phase_margin | >= 45 deg | 82.92 | 85.63 | 88.14 | 74.43 | met |
 | buffer_range | >= 50 % |  | 99.68 |  |  | met |
-| startup | <= 2 % | 0.06296 | 0.00956 | 0.0107 | 0.1805 | met |
+| startup | <= 2 % | 0.06046 | 0.01772 | 0.006782 | 0.3456 | met |
 | bias_startup | >= 90 % | 99.82 | 99.87 | 99.64 | 99.84 | met |
-| iq | <= 420 uA | 396 |  |  |  | met |
-| iq_low | <= 200 uA | 396 |  |  |  | missed (stretch) |
+| iq | <= 420 uA | 398.8 |  |  |  | met |
+| iq_low | <= 200 uA | 398.8 |  |  |  | missed (stretch) |
 | shutdown | <= 1 uA | 0.0403 |  |  |  | met |
 | model_agreement | <= 3 dB |  |  |  |  | not built |
 | model_psr | <= -26 dB |  |  |  |  | not built |
 
-The project adds one row of its own, step_after_startup: the undershoot of a 0.1 to 10 mA step 20 us after a 1 us supply ramp, held to 120 mV at every corner. The same run gave 92.1 mV at tt, 91.8 mV at ss_cold, 107.3 mV at ss_hot and 107.7 mV at ff_hot, so it is met.
+The project adds one row of its own, step_after_startup: the undershoot of a 0.1 to 10 mA step 20 us after a 1 us supply ramp, held to 120 mV at every corner. The deck judges the step only when VOUT has settled within 2 % before it. The same run gave 186 mV at tt, 174 mV at ss_cold, 184 mV at ss_hot and 200 mV at ff_hot, so it is missed and listed.
 
 ## Ports of `ldo`
 
