@@ -1,13 +1,13 @@
 * ldo buffer loop: Tian's probe between gf and gfs with vsns held for ac, beside the composite loop
 .include ../spice/ldo.spice
-.include ldo_probe.inc
+
 
 .param iload=10m
 vsup sup 0 {vdd}
 
 * buffer loop: vsns follows vout at dc and is held at ac
 rsupa sup vda 0.2
-xbuffer vda 0 vra ena vouta vsnsa gfa gfsa vba vba ldo_probe
+xbuffer vda 0 vra ena vouta vsnsa gfa gfsa vba vba ldo_loops
 vrefa vrsa 0 0.9
 rrefa vrsa vra 10k
 rena sup ena 1k
@@ -19,7 +19,7 @@ iprobea 0 gfa dc 0 ac 0
 
 * composite loop, for the fast crossover
 rsupb sup vdb 0.2
-xcomposite vdb 0 vrb enb voutb vsnsb gfb gfb vbb vbb ldo_probe
+xcomposite vdb 0 vrb enb voutb vsnsb gfb gfb vbb vbb ldo_loops
 vrefb vrsb 0 0.9
 rrefb vrsb vrb 10k
 renb sup enb 1k

@@ -31,8 +31,8 @@ vout vout 0 1.4
 
 .control
 op
-let x_low = v(xheavy.xcore.x)
-let x_high = v(xlight.xcore.x)
+let x_low = v(xheavy.xloops.x)
+let x_high = v(xlight.xloops.x)
 let gate_low = v(xheavy.gf)
 let gate_high = v(xlight.gf)
 print x_low x_high gate_low gate_high

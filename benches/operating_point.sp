@@ -19,21 +19,21 @@ iloadh vouth 0 10m
 
 .control
 op
-let cg_light_ua = @m.xlight.xcore.xfvf.xmcg.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
-let cg_heavy_ua = @m.xheavy.xcore.xfvf.xmcg.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
-let cg_gm_heavy_ms = @m.xheavy.xcore.xfvf.xmcg.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e3
-let cg_gds_light_ms = @m.xlight.xcore.xfvf.xmcg.msky130_fd_pr__pfet_01v8_lvt[gds] * 1e3
-let sink_ua = @m.xheavy.xcore.xfvf.xmsx.msky130_fd_pr__nfet_01v8[id] * 1e6
-let injector_ua = abs(@m.xheavy.xcore.xfvf.xmpsr.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
-let injector_gm_ms = @m.xheavy.xcore.xfvf.xmpsr.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e3
-let fast_share_pct = abs(@m.xheavy.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[id]) / (abs(@m.xheavy.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xheavy.xslow.xm1.msky130_fd_pr__pfet_01v8[id])) * 100
-let fast_gds_heavy_ms = @m.xheavy.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[gds] * 1e3
-let x_light = v(xlight.xcore.x)
-let x_heavy = v(xheavy.xcore.x)
+let cg_light_ua = @m.xlight.xloops.xcore.xfvf.xmcg.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+let cg_heavy_ua = @m.xheavy.xloops.xcore.xfvf.xmcg.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+let cg_gm_heavy_ms = @m.xheavy.xloops.xcore.xfvf.xmcg.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e3
+let cg_gds_light_ms = @m.xlight.xloops.xcore.xfvf.xmcg.msky130_fd_pr__pfet_01v8_lvt[gds] * 1e3
+let sink_ua = @m.xheavy.xloops.xcore.xfvf.xmsx.msky130_fd_pr__nfet_01v8[id] * 1e6
+let injector_ua = abs(@m.xheavy.xloops.xcore.xfvf.xmpsr.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let injector_gm_ms = @m.xheavy.xloops.xcore.xfvf.xmpsr.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e3
+let fast_share_pct = abs(@m.xheavy.xloops.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[id]) / (abs(@m.xheavy.xloops.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xheavy.xloops.xslow.xm1.msky130_fd_pr__pfet_01v8[id])) * 100
+let fast_gds_heavy_ms = @m.xheavy.xloops.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[gds] * 1e3
+let x_light = v(xlight.xloops.x)
+let x_heavy = v(xheavy.xloops.x)
 let gf_light = v(xlight.gf)
-let gs_light = v(xlight.gs)
+let gs_light = v(xlight.xloops.gs)
 let gf_heavy = v(xheavy.gf)
-let gs_heavy = v(xheavy.gs)
+let gs_heavy = v(xheavy.xloops.gs)
 print cg_light_ua cg_heavy_ua cg_gm_heavy_ms cg_gds_light_ms sink_ua injector_ua injector_gm_ms
 print fast_share_pct fast_gds_heavy_ms x_light x_heavy gf_light gs_light gf_heavy gs_heavy
 .endc

@@ -1,11 +1,11 @@
 * ldo gate-tracking loop: Tian's probe between vb and vbg, slow and fast loops closed
 .include ../spice/ldo.spice
-.include ldo_probe.inc
+
 
 .param iload=10m
 vsup sup 0 {vdd}
 rsup sup vd 0.2
-xdut vd 0 vr en vout vout gf gf vb vbg ldo_probe
+xdut vd 0 vr en vout vout gf gf vb vbg ldo_loops
 vref vrs 0 0.9
 rref vrs vr 10k
 ren sup en 1k

@@ -2,14 +2,17 @@
 .include ldo_ea.spice
 .include ldo_pass_slow.spice
 .include ldo_core.spice
+.include ldo_track.spice
 .include ldo_divider.spice
 .include ldo_cout.spice
 
-.subckt ldo vdd vss vref en vout vsns
+* the regulator with the buffer loop (gf to gfs) and the tracking loop (vb to vbg) brought out
+.subckt ldo_loops vdd vss vref en vout vsns gf gfs vb vbg
 xbias vdd vss en enp enn ib_ea ib_buf ib_fvf ib_psr ldo_bias
 xea vdd vss vref fb gs ib_ea enp enn ldo_ea
 xslow vdd gs vout ldo_pass_slow
-xcore vdd vss vsns vout gs gf gf vb vb ib_buf ib_fvf ib_psr enp enn ldo_core
+xcore vdd vss vsns vout x gf gfs vbg vr ib_buf ib_fvf ib_psr enp enn ldo_core
+xtrack vdd vss gf gs vr vb ib_fvf enp enn ldo_track
 xdivider vsns fb vss ldo_divider
 xcout vout vss ldo_cout
 
@@ -17,10 +20,15 @@ xcout vout vss ldo_cout
 cw_gs gs vss 60f
 cw_fb fb vss 10f
 cw_vsns vsns vss 20f
+cw_vr vr vss 10f
 cw_enp enp vss 20f
 cw_enn enn vss 20f
 cw_ib_ea ib_ea vss 10f
 cw_ib_buf ib_buf vss 10f
 cw_ib_fvf ib_fvf vss 10f
 cw_ib_psr ib_psr vss 10f
+.ends ldo_loops
+
+.subckt ldo vdd vss vref en vout vsns
+xloops vdd vss vref en vout vsns gf gf vb vb ldo_loops
 .ends ldo

@@ -2,8 +2,8 @@
 .include ldo_fvf.spice
 .include ldo_pass_fast.spice
 
-.subckt ldo_core vdd vss vsns vout gs gf gfs vb vbg ib_buf ib_fvf ib_psr enp enn
-xfvf vdd vss vsns x gf gs vb vbg ib_fvf ib_psr enp enn ldo_fvf
+.subckt ldo_core vdd vss vsns vout x gf gfs vbg vr ib_buf ib_fvf ib_psr enp enn
+xfvf vdd vss vsns x vbg vr ib_fvf ib_psr enp enn ldo_fvf
 xbuffer vdd vss x gfb gf ib_buf enp enn ldo_buffer
 xfast vdd gf vout ldo_pass_fast
 
@@ -15,8 +15,9 @@ XCF gfs gfb sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85 $ 72 fF, a fifth over the v
 XCG gfb vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ 18 fF with the 12 fF buffer input makes Rf Cf = Rg Cg
 
 * estimated wire loads, removed once the core is drawn
-cw_gf gf vss 80f
-cw_x x vss 5f
+cw_gf gf vss 150f
+cw_x x vss 25f
+cw_gfb gfb vss 10f
 cw_vbg vbg vss 5f
 cw_gfs gfs vss 10f
 .ends ldo_core

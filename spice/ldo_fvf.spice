@@ -1,4 +1,4 @@
-.subckt ldo_fvf vdd vss vsns x gf gs vb vbg ib ib_psr enp enn
+.subckt ldo_fvf vdd vss vsns x vbg vr ib ib_psr enp enn
 
 * bias mirror
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ receives 5 uA, L 2 for mirror accuracy
@@ -18,33 +18,5 @@ XMPSR x ib_psr psrs psrs sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 ad=8.7 as=8
 * vb preset by a replica of the common gate
 XMREP vr vr vsns vsns sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ 1/10 of the common gate: the trim range of 2 to 18 uA covers 0.1 mA at ff 85 C and 10 mA at ss -40 C
 XMRS vr ib vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.23 as=0.23 pd=2.2 ps=2.2 $ 2 uA floor of the replica current
-XRVB vr vb vss sky130_fd_pr__res_high_po w=0.35 l=215 $ 200 kOhm with 10 pF: vb quiet above 80 kHz, and settled within a few us of power-up so the common gate leaves triode
-XCVB vb vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ filter returned to vss, so vb does not follow vdd
-XMVBOFF vb enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum switch, discharges vb so enable starts from the preset
 
-* bounded trim: a pair steers up to 16 uA into the replica
-XMTT tt ib vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=2 nf=2 ad=1.86 as=1.86 pd=14 ps=14 $ 16 uA tail bounds the trim range
-XMTA vr ib tt vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ 4 times XMTB: at the preset most of the trim flows in the replica, the fast-off side, so VOUT cannot creep up at light load while the trim settles
-XMTB vdd vt tt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ vt above the reference dumps trim current
-
-* tracking integrator, referred to the bias diode so vt starts at mid range
-XCT vt ib sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF with about 1 nS keeps the tracking crossover under 10 kHz at every load
-XMTOFF vt enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum switch, clears the tracking integrator
-
-* tracking ota, gf against gs
-XMOB1 ob2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ about 250 nA
-XMOB2 ob2 ob2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ long L for mirror accuracy at 250 nA
-XMOBOFF ob2 enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum switch
-XMOT ot ob2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ about 5 nA tail: the plant gain reaches 50 dB at light load
-XMOF og gf ot vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=2 ad=0.87 as=0.87 pd=7.2 ps=7.2 $ 6 times XMOS: balances with gf 60 to 100 mV above gs over the corners, so the slow section keeps a share at light load
-XMOS os gs ot vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ weak inversion pair works up to 1.55 V at ff 85 C
-XMOLF og og vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ diode of the gf side, sized with XMOUF for the 1/80 ratio
-XMOLS os os vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ matches XMOLF
-XMOUF vt og vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ 1/80 of the gf side sinks from vt; the kit model fails near zero bias at w 0.42, l 20, ss
-XMOUS om os vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ 1/80 of the gs side
-XMOMD om om vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ long L keeps the nA mirror in saturation
-XMOMO vt om vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ sources the gs side into vt
-
-* estimated wire load, removed once the core is drawn
-cw_vb vb vss 5f
 .ends ldo_fvf
