@@ -2,10 +2,10 @@
 
 * input pairs
 XM1 up x ntail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low W/L caps the nmos gm for phase margin
-XM2 pmirror gfs ntail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM1
+XM2 pmirror gfb ntail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM1
 * the pmos pair well is tied to its sources to keep the body effect off near 0.8 V at ss_cold
 XM3 down x ptail ptail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ wide for gm over the low gate range, input stays near 12 fF
-XM4 nmirror gfs ptail ptail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ matches XM3
+XM4 nmirror gfb ptail ptail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ matches XM3
 
 * tails
 XM5 ntail ib vss vss sky130_fd_pr__nfet_01v8 w=26 l=1 nf=4 ad=7.54 as=7.54 pd=54.32 ps=54.32 $ 13 x XM7, 65 uA gives over 100 uA of pull-down through the 2 x mirror
@@ -31,6 +31,13 @@ XM18 pmid up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=3 ad=5.22 as=5.2
 XM19 gf pcasc pmid vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ cascode flattens XM18 against gf, wide for gf up to vdd - 0.35 V
 XM20 gf down vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 $ 3 x XM15, L = 0.5 for output resistance
 
+* gain of 1.5, so x stays below vsns when gf nears vdd - 0.4 V at ff 85 C
+XRF gfs gfb vss sky130_fd_pr__res_high_po w=0.35 l=106 $ 100 kOhm
+XRG gfb gfr vss sky130_fd_pr__res_high_po w=0.35 l=215 $ 200 kOhm, about 5 uA from gf
+XMRG gfr enp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ opens the divider with EN low, when gf sits at vdd
+XCF gfs gfb sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85 $ 72 fF, a fifth over the value that cancels the divider pole, lowers the gain above 20 MHz for phase margin at ss -40 C
+XCG gfb vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ 18 fF with the 12 fF buffer input makes Rf Cf = Rg Cg
+
 * enable
 XM21 gf enp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ holds the pass gate off
 XM22 up enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
@@ -40,4 +47,7 @@ XM25 pcasc enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 XM26 down enn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
 XM27 nmirror enn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
 XM28 ib enn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the bias current if it is still fed
+
+* estimated wire load on the divider tap, removed once the core is drawn
+cw_gfb gfb vss 10f
 .ends ldo_buffer
