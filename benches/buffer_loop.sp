@@ -1,7 +1,6 @@
 * ldo buffer loop: Tian's probe between gf and gfs with vsns held for ac, beside the composite loop
 .include ../spice/ldo.spice
 
-
 .param iload=10m
 vsup sup 0 {vdd}
 
@@ -38,20 +37,27 @@ end
 if abs(v(voutb) - 1.4) > 0.07
   echo "Error: VOUT of the composite-loop regulator is not at the designed operating point"
 end
-ac dec 40 100k 10g
-let tva = -v(gfa) / v(gfsa)
-let tvb = -v(voutb) / v(vsnsb)
-alter vprobea acmag = 0
-alter iprobea acmag = 1
-alter vprobeb acmag = 0
-alter iprobeb acmag = 1
-ac dec 40 100k 10g
-let iina = -i(vprobea)
-let tia = (1 - iina) / iina
-let iinb = -i(vprobeb)
-let tib = (1 - iinb) / iinb
-let buffer_t = (ac1.tva * tia - 1) / (ac1.tva + tia + 2)
-let composite_t = (ac1.tvb * tib - 1) / (ac1.tvb + tib + 2)
+set tian_sweep = ( dec 40 100k 10g )
+set tian_vprobe = vprobea
+set tian_iprobe = iprobea
+set tian_input = gfsa
+set tian_return = gfa
+.endc
+
+.include tian.inc
+
+.control
+let buffer_t = t
 wrdata buffer_loop.dat buffer_t
+set tian_vprobe = vprobeb
+set tian_iprobe = iprobeb
+set tian_input = vsnsb
+set tian_return = voutb
+.endc
+
+.include tian.inc
+
+.control
+let composite_t = t
 wrdata composite_loop.dat composite_t
 .endc

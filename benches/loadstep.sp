@@ -14,14 +14,15 @@ iload vout 0 pwl(0 0.1m 1u 0.1m 1.005u 10m)
 
 .control
 run
-meas tran vout_before find v(vout) at=0.99u
-* a regulator parked away from 1.4 V would make every figure below meaningless
+set droop_from = 1u
+set droop_to = 4u
+.endc
+
+.include measure_droop.inc
+
+.control
+* a regulator parked away from 1.4 V would make every figure above meaningless
 if abs(vout_before - 1.4) > 0.07
   echo "Error: VOUT before the step is not at the designed operating point"
 end
-meas tran vout_min min v(vout) from=1u to=4u
-meas tran vout_end find v(vout) at=4u
-let undershoot_mv = (vout_before - vout_min) * 1000
-let settle_error_mv = (vout_end - vout_before) * 1000
-print undershoot_mv settle_error_mv
 .endc

@@ -4,7 +4,7 @@
 .param iload=10m
 vsup sup 0 dc {vdd} ac 1
 rsup sup vd 0.2
-xdut vd 0 vr en vout vout ldo
+xdut vd 0 vr en vout vout gf gf vb vb ldo_loops
 vref vrs 0 0.9
 rref vrs vr 10k
 ren vd en 1k
@@ -21,11 +21,19 @@ if abs(v(vout) - 1.4) > 0.07
 end
 print iq_ua
 ac dec 40 1k 1g
-let psr = db(v(vout) / v(vd))
-meas ac psr_db max psr from=10k to=10meg
-meas ac psr_1mhz_db find psr at=1meg
-meas ac psr_hf_db max psr from=10meg to=200meg
-let vb_ripple = db(v(xdut.vb) / v(vd))
-meas ac vb_db max vb_ripple from=10k to=10meg
-print psr_db psr_1mhz_db psr_hf_db vb_db
+.endc
+
+.include measure_psr.inc
+
+.control
+let vb_ripple = db(v(vb) / v(vd))
+meas ac vb_db max vb_ripple from=9.99k to=10.01meg
+
+* ripple at the buffer input and on the fast gate
+let x_ripple = db(v(xdut.x) / v(vd))
+let gate_ratio = mag(v(gf) / v(vd))
+meas ac x_1mhz_db find x_ripple at=1meg
+meas ac gate_1mhz find gate_ratio at=1meg
+
+print vb_db x_1mhz_db gate_1mhz
 .endc

@@ -25,14 +25,16 @@ if abs(v(vout) - 1.4) > 0.07
   echo "Error: VOUT is not at the designed operating point"
 end
 print iq_ua
-ac dec 40 1 100meg
-let tv = -v(vb) / v(vbg)
-alter vprobe acmag = 0
-alter iprobe acmag = 1
-ac dec 40 1 100meg
-let iin = -i(vprobe)
-let ti = (1 - iin) / iin
-let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+set tian_sweep = ( dec 40 1 100meg )
+set tian_vprobe = vprobe
+set tian_iprobe = iprobe
+set tian_input = vbg
+set tian_return = vb
+.endc
+
+.include tian.inc
+
+.control
 let tmag = db(t)
 let tph = 180 / pi * cph(t)
 meas ac crossover_hz when tmag=0 fall=last
