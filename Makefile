@@ -1,10 +1,11 @@
 CONFIG := signoff/letsplit.toml
-TYPICAL := dc psr loop buffer_loop tracking_loop buffer_range loadstep startup bias_start supply
+TYPICAL := dc psr loop buffer_loop tracking_loop loadstep startup bias_start supply operating_point
 
-.PHONY: sim test unit netlists
+.PHONY: sim test unit netlists split crossings
 
 sim:
 	signoff sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
+	signoff sim $(CONFIG) buffer_range --samples 0
 
 test:
 	signoff run $(CONFIG)
@@ -15,3 +16,9 @@ unit:
 
 netlists:
 	python3 scripts/gen_cout.py spice/ldo_cout.spice
+
+split:
+	python3 scripts/split_sweep.py
+
+crossings:
+	python3 scripts/corner_crossings.py
