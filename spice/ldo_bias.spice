@@ -18,9 +18,20 @@ XR4 r3 vss vss sky130_fd_pr__res_high_po w=1.41 l=26
 
 * outputs
 XMA ib_ea pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ copy of XMP2, long L holds 10 % over the output range
-XMB ib_buf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ copy of XMP2
-XMC ib_fvf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ copy of XMP2
+XMB ib_buf pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ copy of XMV, so the buffer's speed holds over corners
+XMC ib_fvf pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ copy of XMV, sets the common-gate sink
 XMD ib_psr ng vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XM1
+
+* speed reference: the gate-source drop of XMV1 over XRV
+* threshold and resistor both rise at ss and fall at ff, so the current moves less than the beta multiplier's
+XMVS vd1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ copy of XMP2 feeds XMV1
+XMV1 vd1 vg vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the drop across XRV
+XMV2 pv vd1 vg vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower drives XRV
+XRV vg vss vss sky130_fd_pr__res_high_po w=0.35 l=118 $ 110 kOhm, about 5 uA at tt
+XMV pv pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ diode the speed outputs copy
+XCV vd1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF makes vd1 the dominant pole of the follower loop
+XSV1 vd1 enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSV2 pv enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * disable switches
 XSP pg enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size, only holds the gate node

@@ -15,8 +15,6 @@ XM6 ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8 ad=15.08 as=15.08 
 XM7 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA reference diode, long L for mirror accuracy
 XM8 pbias ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, matches XM7
 XM9 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L for mirror accuracy
-XM10 pcasc ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, matches XM7
-XM11 pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow diode, its extra drop leaves XM18 0.3 to 0.5 V
 
 * summing mirrors
 XM12 up up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt keeps the nmos pair drains high at ss_cold, short L for the pole
@@ -27,9 +25,12 @@ XM16 nmirror nmirror vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 
 XM17 up nmirror vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 into the pull-up diode
 
 * output
-XM18 pmid up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=3 ad=5.22 as=5.22 pd=37.7 ps=37.7 $ 3 x XM12 widens the buffer loop for the fast loop's margin at ss -40 C; a higher ratio costs the buffer's own margin
-XM19 gf pcasc pmid vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ cascode flattens XM18 against gf, wide for gf up to vdd - 0.35 V
+* no cascode: XM18 must stay saturated with gf at vdd - 0.45 V at ff 85 C and light load
+XM18 gf up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=3 ad=5.22 as=5.22 pd=37.7 ps=37.7 $ 3 x XM12 widens the buffer loop for the fast loop's margin at ss -40 C; a higher ratio costs the buffer's own margin
 XM20 gf down vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 $ 3 x XM15, L = 0.5 for output resistance
+
+* tap current lowers x by I_tap R_F for the same gate
+XMTAP gfb ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 uA from 5 uA through XM7
 
 * gain of 1.5, so x stays below vsns when gf nears vdd - 0.4 V at ff 85 C
 XRF gfs gfb vss sky130_fd_pr__res_high_po w=0.35 l=106 $ 100 kOhm
@@ -43,7 +44,6 @@ XM21 gf enp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=1
 XM22 up enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
 XM23 pmirror enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
 XM24 pbias enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
-XM25 pcasc enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
 XM26 down enn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
 XM27 nmirror enn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
 XM28 ib enn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the bias current if it is still fed
