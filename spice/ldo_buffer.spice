@@ -8,8 +8,8 @@ XM3 down x ptail ptail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=8.7 as=8.
 XM4 nmirror gfb ptail ptail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ matches XM3
 
 * tails
-XM5 ntail ib vss vss sky130_fd_pr__nfet_01v8 w=26 l=1 nf=4 ad=7.54 as=7.54 pd=54.32 ps=54.32 $ 13 x XM7, 65 uA gives over 100 uA of pull-down through the 2 x mirror
-XM6 ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8 ad=15.08 as=15.08 pd=108.64 ps=108.64 $ 13 x XM9, wide for 0.15 V headroom at ss_cold
+XM5 ntail ib vss vss sky130_fd_pr__nfet_01v8 w=26 l=1 nf=4 ad=7.54 as=7.54 pd=54.32 ps=54.32 $ 13 x XM7 from the speed reference
+XM6 ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8 ad=15.08 as=15.08 pd=108.64 ps=108.64 $ 13 x XM9, about 57 uA at tt, wide for 0.15 V headroom at ss_cold
 
 * bias
 XM7 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA reference diode, long L for mirror accuracy
@@ -26,7 +26,7 @@ XM17 up nmirror vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.
 
 * output
 * no cascode: XM18 must stay saturated with gf at vdd - 0.45 V at ff 85 C and light load
-XM18 gf up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=3 ad=5.22 as=5.22 pd=37.7 ps=37.7 $ 3 x XM12 widens the buffer loop for the fast loop's margin at ss -40 C; a higher ratio costs the buffer's own margin
+XM18 gf up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=3 ad=5.22 as=5.22 pd=37.7 ps=37.7 $ 3 x XM12, about 105 uA at tt; drives gf directly, so it stays saturated up to gf = vdd - 0.45 V
 XM20 gf down vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 $ 3 x XM15, L = 0.5 for output resistance
 
 * tap current lowers x by I_tap R_F for the same gate

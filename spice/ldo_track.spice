@@ -22,7 +22,7 @@ XMOBOFF ob2 enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 XMOT ot ob2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ about 5 nA tail: the plant gain reaches 50 dB at light load
 XMOF og gfo ot vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=4 ad=3.48 as=3.48 pd=26.3 ps=26.3 $ 6 times XMOS, so it balances with gf 60 to 100 mV above gs and the slow section keeps a share at light load
 XMOS os gs ot vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ 4 um^2: with XMOF about 6 mV of offset sigma
-XMOLF og og vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ diode of the gf side; 1/80 ratio with XMOUF
+XMOLF og og vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ diode of the gf side
 XMOLS os os vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ matches XMOLF
 XMOUF vt og vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ 4 times XMOUS, about 50 mV more gf above gs, so the slow section keeps a share at 0.1 mA at ff 85 C
 XMOUS om os vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ 1/80 of XMOLS; the kit model fails near zero bias at w 0.42, l 20, ss
