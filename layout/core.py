@@ -9,7 +9,7 @@ sys.path.insert(0, HERE)
 import devices  # noqa: E402
 import fast  # noqa: E402
 
-PORTS = ["vdd", "vss", "vsns", "vout", "gs", "gf", "gfs", "vb", "vbg",
+PORTS = ["vdd", "vss", "vsns", "vout", "x", "gf", "gfs", "vbg", "vr",
          "ib_buf", "ib_fvf", "ib_psr", "enp", "enn"]
 PORT_LAYERS = ("met1", "met3", "met4")
 
@@ -51,8 +51,14 @@ def place_part(layout, top, placed, name, region):
             terminals.setdefault(net, []).extend(boxes)
     part = module.draw(layout, region, terminals)
     placed[name] = devices.place(top, part)
-    if not region.contains(placed[name].bbox()):
+    bbox = placed[name].bbox()
+    if not (region.contains(bbox.p1) and region.contains(bbox.p2)):
         raise SystemExit(f"{name}: {placed[name].bbox()} leaves its region {region}")
+
+    # wires a part runs to earlier parts lie outside its region, so they come as a cell of their own
+    links = getattr(part, "links", None)
+    if links is not None:
+        devices.place(top, links)
 
 
 def label_ports(layout, top, placed):

@@ -71,7 +71,7 @@ def main():
     path = config()
     corners = ",".join(corner["name"] for corner in CROSSINGS)
     command = ["signoff", "sim", path, *BENCHES, "--corner", corners, "--schematic", "--samples", "0",
-               "-j", str(os.cpu_count() or 2), "--out", "build/crossings/out"]
+               "-j", "4", "--out", "build/crossings/out"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     with open(os.path.join(ROOT, "build", "crossings", "sim.log"), "w") as out:
         out.write(result.stdout + result.stderr)
