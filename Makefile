@@ -1,14 +1,18 @@
 CONFIG := signoff/letsplit.toml
-TYPICAL := dc psr loop buffer_loop tracking_loop loadstep startup bias_start supply operating_point
+TYPICAL := dc psr loop buffer_loop tracking_loop loadstep startup bias_start supply
 
-.PHONY: sim test unit netlists split crossings
+.PHONY: sim test unit netlists layout op split crossings
 
 sim:
 	signoff sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
 	signoff sim $(CONFIG) buffer_range --samples 0
 
-test:
+layout:
+	python3 layout/core.py build/ldo_core.gds
+
+test: layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 	python3 tests/run.py
 
 unit:
@@ -22,3 +26,10 @@ split:
 
 crossings:
 	python3 scripts/corner_crossings.py
+
+# operating points with the currents that the netlist comments quote; device probes need the schematic
+op:
+	mkdir -p build
+	cp $(CONFIG) build/op.toml
+	printf '\n[[bench]]\nname = "operating_point"\ndeck = "benches/operating_point.sp"\n' >> build/op.toml
+	signoff sim build/op.toml operating_point --schematic --samples 0

@@ -48,6 +48,4 @@ XM26 down enn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XM27 nmirror enn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
 XM28 ib enn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the bias current if it is still fed
 
-* estimated wire load on the divider tap, removed once the core is drawn
-cw_gfb gfb vss 10f
 .ends ldo_buffer

@@ -7,9 +7,4 @@ xfvf vdd vss vsns x vbg vr ib_fvf ib_psr enp enn ldo_fvf
 xbuffer vdd vss x gfs gf ib_buf enp enn ldo_buffer
 xfast vdd gf vout ldo_pass_fast
 
-* estimated wire loads, removed once the core is drawn
-cw_gf gf vss 150f
-cw_x x vss 25f
-cw_vbg vbg vss 5f
-cw_gfs gfs vss 10f
 .ends ldo_core
