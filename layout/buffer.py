@@ -76,17 +76,6 @@ def diffusion_length(l, nf, dummies):
     return snap(0.30 + (nf + (2 if dummies else 0)) * snap(l + 0.28))
 
 
-def tie_gap(part, w, length):
-    """Closes the li gap that devices.mos leaves under its drain-tied dummy pad.
-
-    With odd nf the right dummy's li tie starts at w - 0.1, which clears the top of the drain
-    column's li for some widths (w = 6 leaves 15 nm), so the dummy would float and fail li.3.
-    """
-    licon_ys = devices.fit(0.06, w - 0.06, 0.17, 0.34)
-    outer = snap(length - 0.15)
-    part.box("li", outer - 0.085, snap(licon_ys[-1] + 0.15), outer + 0.085, w)
-
-
 # interdigitated pair
 
 
@@ -319,8 +308,6 @@ def row_parts(layout, row, polarity):
                                body_is_source=True)
             part.length = diffusion_length(l, nf, dummies)
             part.w = snap(w / nf)
-            if dummies and nf % 2:
-                tie_gap(part, part.w, part.length)
             parts.append((entry, part, {"g": gate, "d": drain}))
     return parts
 

@@ -239,7 +239,7 @@ def mos(layout, name, kind, w, l, nf, dummies=False, taps=("top",), body_is_sour
             else:
                 # odd nf: this dummy ends on a drain column, so its gate goes to that drain in li
                 # and the whole dummy is shorted, which LVS drops
-                part.box("li", outer - 0.085, w - 0.1, outer + 0.085, w + 0.65)
+                part.box("li", outer - 0.085, snap(max(0.0, w - 0.5)), outer + 0.085, w + 0.65)
                 part.box("li", min(centre, outer) - 0.085, w + 0.28, max(centre, outer) + 0.085, w + 0.65)
 
     # source rail, merged with the top tap when the body is the source

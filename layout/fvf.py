@@ -78,12 +78,6 @@ class Device:
         self.box = self.placed.bbox()
         self.length = drawn_length(name)
 
-        # With odd fingers the right dummy's li jumper starts at w - 0.1, above the top of the
-        # drain column's li strip for some widths (w = 5 leaves 25 nm), so close that gap here.
-        if self.dummies and fingers % 2 == 1:
-            outer = self.column(fingers + 2)
-            box(body, "li", outer - 0.085, y + self.w - 0.5, outer + 0.085, y + self.w)
-
     def __getitem__(self, name):
         return self.placed[name]
 
