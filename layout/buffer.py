@@ -47,7 +47,7 @@ SEGMENT_MAX = 54.0
 
 # cap_mim_m3_1 w, l
 CAP = {
-    "XCF": (5.85, 5.85),
+    "XCF": (5.2, 5.2),
     "XCG": (2.85, 2.85),
 }
 
@@ -483,6 +483,7 @@ def draw(layout, region, terminals):
     lead = box(plate.right - 1.0, plate.bottom + 1.0, GFS_X + 0.4, plate.bottom + 2.5)
     part.box("met4", lead.left, lead.bottom, lead.right, lead.top)
     wiring.stack("gfs", box(GFS_X, lead.bottom, GFS_X + 0.4, lead.top), "met3", "met4")
+    wiring.add("gfs", "met3", box(GFS_X, min(lead.bottom, gfs_y - 0.2), GFS_X + 0.4, gfs_y + 0.2))
     wiring.add("gfb", "met3", box(gfb_x - 0.2, tab.bottom, gfb_x + 0.2, middle + 0.2))
     n_pins.append(Pin("gfb", gfb_x, middle, "n"))
 
