@@ -2,12 +2,17 @@
 
 .subckt ldo_ea vdd vss vref fb gs ib enp enn
 
+* soft start: the reference reaches the pair through an RC that EN low discharges
+XRSS vref vsoft vss sky130_fd_pr__res_high_po w=0.35 l=215 $ 200 kOhm
+XCSS vsoft vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pF, 0.8 us with XRSS: VOUT follows the ramp instead of the slow section slamming on
+XSSS vsoft enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * bias mirror
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ 2 um fingers at 1 uA each set the mirror unit
 XMT tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ 8 uA tail sets the slew current into cc
 
 * input pair
-XM1 mirror vref src_ref vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 20 um^2 for offset, w/l 5 keeps the sources near 0.28 V at ss_cold
+XM1 mirror vsoft src_ref vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 20 um^2 for offset, w/l 5 keeps the sources near 0.28 V at ss_cold
 XM2 out1 fb src_fb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 20 um^2 for offset, w/l 5 keeps the sources near 0.28 V at ss_cold
 XR1 src_ref tail vss sky130_fd_pr__res_high_po w=1.41 l=64 $ 15 kOhm degeneration lowers gm so the tail can slew cc at the wanted gbw
 XR2 src_fb tail vss sky130_fd_pr__res_high_po w=1.41 l=64 $ 15 kOhm degeneration lowers gm so the tail can slew cc at the wanted gbw
@@ -28,7 +33,7 @@ XCC zero gs sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF sets gbw near 5 MHz w
 
 * disable
 XS1 gs enp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds gs at vdd, no speed needed
-XS2 out1 enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size keeps the load on out1 small
+XS2 out1 enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds out1 low, so XM6 keeps gs at vdd after EN rises until the soft-started pair takes out1 up
 XS3 ib enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, only grounds the bias gate
 
 .ends ldo_ea
