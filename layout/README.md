@@ -7,6 +7,7 @@ ldo_core is the fast path of the regulator: the buffer with its gain divider, th
 | `python3 layout/core.py build/ldo_core.gds` | the top cell ldo_core, checked by signoff/core.toml |
 | `python3 layout/fast.py build/scratch/fast.gds` | the fast section alone as cell ldo_pass_fast, with ports vdd, gf and vout |
 | `python3 layout/samples.py` | the check cells of devices.py and two scratch configurations, all in build/scratch/samples |
+| `python3 layout/picture.py build/ldo_core.gds doc/ldo_core_layout.png` | the layout picture in doc/ |
 
 All coordinates are in um on a 5 nm grid, and the database unit is 1 nm.
 
@@ -17,10 +18,12 @@ core.py places the fast section at the origin and each other part in a region of
 | part | module | region (x1, y1, x2, y2) | contents |
 |---|---|---|---|
 | fast | fast.py | (-1.88, -6.26, 36.58, 15.5) | ldo_pass_fast |
-| buffer | buffer.py | (-30, -90, 45, -12) | ldo_buffer, RF, RG, MRG, CF and CG |
+| buffer | buffer.py | (-30, -90, 45, -12) | ldo_buffer with its gain divider and capacitors |
 | fvf | fvf.py | (-200, -130, -35, 20) | ldo_fvf |
 
-The buffer lies below the fast section so that it can reach both gf at the left end of the gate strap and gfs at the right end. Each port of ldo_core is labelled on the first terminal of that name, in the order fast, buffer, fvf, that lies on met1, met3 or met4. A part names its terminals after the nets of spice/ldo_core.spice.
+The buffer lies below the fast section so that it can reach both gf at the left end of the gate strap and gfs at the right end. Each port of ldo_core is labelled on the first terminal of that name, in the order fast, buffer, fvf, that lies on met1, met3 or met4. A part names its terminals after the nets of spice/ldo_core.spice. Wires that a part runs to earlier parts leave its region, so they come as a separate cell (`links`) that core.py places without the region check. Each part keeps its device sizes in one table at its top, as in the netlist, and computes the placement from the drawn extents, so a size change is an edit to the table and to the netlist, which LVS holds together.
+
+The buffer has a row of PMOS over a channel of met2 tracks, one per net, over a row of NMOS, with the input pairs interdigitated with end dummies, the mirrors side by side with dummies, the divider as six 0.35 um segments side by side and the divider capacitors beside it. The FVF has a PMOS row (the common gate beside its vb replica in one vsns well, M_PSR in its own well beside its gate replica, R_x and R_D interleaved as 0.69 um segments, the enable switch in the vdd well) over an NMOS mirror row with the sink beside the bias diode. Matched devices use equal finger widths, so the drawn finger count can differ from nf in the netlist, which LVS does not compare.
 
 ## Fast section
 
@@ -89,7 +92,7 @@ The MIM capacitor has capm exactly w x l, met3 grown 0.14 around it, met4 equal 
 | sample_mim | cap_mim_m3_1 10 x 10 | w=10 l=10 |
 | sample_mim_lead | the same with a met4 lead leaving the top plate | w=10 l=10 |
 
-The planted fault tests/faults/fast_finger.patch sets 79 fingers in fast.py. Applied to a copy of the project, it leaves DRC clean and fails LVS of ldo_pass_fast with W=400 in the schematic against W=395 in the layout. The whole ldo_core is not checked yet, because its buffer and FVF are not drawn. Its DRC of the fast section alone is clean.
+The planted fault tests/faults/fast_finger.patch sets 79 fingers in fast.py. Applied to a copy of the project, it leaves DRC clean and fails LVS of ldo_pass_fast with W=400 in the schematic against W=395 in the layout. In signoff/core.toml the fault runs on the whole ldo_core, where it fails LVS the same way.
 
 Not tried: bent resistors, segments near 200 um, MIM above 20 x 20, density, parasitics = "rc", the lef check.
 
