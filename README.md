@@ -1,6 +1,8 @@
 # Letsplit-ldo
 
-Letsplit-ldo is a 1.4 V, 10 mA low-dropout regulator for the analog rail of a CMOS image sensor's column readout, built on the SKY130 1.8 V devices. It runs from 1.7 to 1.95 V and -40 to 85 C into loads of 0.1 to 10 mA with 300 pF of MIM output capacitance. The PMOS pass device is split in two sections that share VOUT. A long-channel slow section, driven by a two-stage Miller error amplifier, sets the DC value. A minimum-length fast section, driven through a rail-to-rail buffer by a flipped-voltage-follower (FVF) stage, holds VOUT at high frequency with the output pole dominant. A supply-injection device (M_PSR) puts the supply ripple on the fast gate, so the fast section's source-gate voltage stays still. The design is a first cut on transistors and is not signed off. Every built row is met at the typical corner, with the supply rejection at -28.6 dB, but the supply rejection is still missed at ss_cold and ff_hot and the undershoot at ff_hot (see Results).
+Letsplit-ldo is a 1.4 V, 10 mA low-dropout regulator for the analog rail of a CMOS image sensor's column readout, built on the SKY130 1.8 V devices. It runs from 1.7 to 1.95 V and -40 to 85 C into loads of 0.1 to 10 mA with 300 pF of MIM output capacitance, and its main figure is supply rejection of -26 dB or better from 10 kHz to 10 MHz. The PMOS pass device is split in two sections that share VOUT. A long-channel slow section, driven by a two-stage Miller error amplifier, sets the DC value. A minimum-length fast section, driven through a rail-to-rail buffer with a gain of 1.5 by a flipped-voltage-follower (FVF) stage, holds VOUT at high frequency with the output pole dominant. A supply-injection device (M_PSR) puts the supply ripple on the buffer input, so the fast gate follows the supply and the fast section's source-gate voltage stays still. A slow tracking loop holds the fast gate a set offset above the slow gate, so the two sections share the load.
+
+The fast-path core (buffer, FVF amplifier and fast section) is drawn, DRC-clean and LVS-matched, and the regulator's rows are simulated with it extracted. The design is not signed off. Supply rejection, phase margin, regulation, accuracy, start-up and quiescent current are met at the four sign-off corners; the undershoot at ss_hot and ff_hot, the project's rows over supply, temperature and mismatch, and the step after start-up are still missed (see Results and signoff/pending).
 
 ## Block diagram
 
@@ -10,44 +12,74 @@ Letsplit-ldo is a 1.4 V, 10 mA low-dropout regulator for the analog rail of a CM
    ┌───┴────┐   ┌────┴─────┐          ┌─────┴──────────┐  ┌───────┴──────┐ ┌───┴────┐
 en─┤ldo_bias├ib─┤ ldo_ea   ├── gs ─┬──┤ ldo_fvf      x ├──┤ ldo_buffer   ├─┤pass    │
    └────────┘   │ 2-stage  │       │  │ CG, R_x, sink  │  │ gain 1.5 by  │ │fast    │
- vref ─(10 k)───┤ Miller   │       │  │ vb replica     │  │ R divider    │ │L 0.15  │
-                └────┬─────┘       │  │ track gf vs gs │  └──────┬───────┘ └───┬────┘
-                     fb       ┌────┴────┐└─────┬─────────┘     gf ─┴─ gfs        │
-               ┌─────┴───┐    │pass slow│      │ (senses vsns)                   │
-               │ divider │    │ L 0.35  ├──────┼──────────── vout ───────────────┘
-               └────┬────┘    └─────────┘      │               │
-                    └──── vsns ────────────────┘          ┌────┴────┐
-                    (tied to vout at the load)            │cout 300p│
-                                                          └─────────┘
- ldo_core (to be drawn): ldo_buffer + ldo_fvf + ldo_pass_fast + buffer divider
+ vref ─(10 k)───┤ Miller,  │       │  │ vb replica     │  │ R divider    │ │L 0.15  │
+                │ soft start       │  └─────┬──────────┘  └──────┬───────┘ └───┬────┘
+                └────┬─────┘       │    vbg │ vr              gf ─┴─ gfs        │
+                     fb       ┌────┴────┐ ┌─┴──────────┐                        │
+               ┌─────┴───┐    │pass slow│ │ ldo_track  │ gf against gs,         │
+               │ divider │    │ L 0.35  │ │ OTA, trim, │ trims vb               │
+               └────┬────┘    └────┬────┘ │ vb filter  │                        │
+                    │              └──────┴────────────┴──── vout ──────────────┘
+                    └──── vsns (tied to vout at the load)       │
+                                                           ┌────┴────┐
+                                                           │cout 300p│
+                                                           └─────────┘
+ ldo_core (drawn): ldo_buffer + ldo_fvf + ldo_pass_fast
 ```
+
+## Corners
+
+| corner | process | supply (V) | temperature (C) | R and C |
+|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | typical |
+| ss_cold | ss | 1.7 | -40 | high |
+| ss_hot | ss | 1.7 | 85 | high |
+| ff_hot | ff | 1.95 | 85 | low |
+
+The project's row psr_box runs every corner's process at 1.7 and 1.95 V and at -40 and 85 C. The crossings run (`make crossings`, doc/crossings_table.rst) adds ss -40 C at 1.95 V, ff 85 C at 1.7 V, and passives against transistors.
 
 ## Results
 
-All figures are from the schematic netlists (with estimated wire loads), from one `signoff run signoff/letsplit.toml` on 2026-12-24 of the committed circuits. The table was printed by `scripts/results_table.py` from that run's `spec/values.csv` and is the worst value at each corner over both loads where a row names them. A missed row stands in signoff/pending with its reason.
+Figures are from one `signoff run signoff/letsplit.toml` on 2026-12-24 of the committed circuits, with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics. buffer_range sweeps the schematic buffer alone, and its range comes from two regulators with the extracted core. Each cell is the worst over the row's loads, supplies, temperatures or samples at that corner. The table is printed by `scripts/results_table.py` from the run's spec/values.csv, with each row's status as signoff gave it; a missed row stands in signoff/pending with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| psr | <= -26 dB | -28.62 | -24.9 | -26.16 | -8.948 | missed |
-| psr_hf | <= -15 dB | -12.96 | -11.52 | -13.94 | -14.24 | missed (stretch) |
-| undershoot | <= 120 mV | 107.2 | 105.7 | 114.4 | 145.8 | missed |
-| regulation | <= 12 mV | 0.5112 | 0.3953 | 0.3646 | 0.8309 | met |
-| vout_typical | <= 1 % | 0.1575 |  |  |  | met |
-| vout | <= 2 % | 0.1575 | 0.1195 | 0.1558 | 0.2128 | met |
-| vout_sigma | <= 8 mV | 3.113 |  |  |  | met |
-| phase_margin | >= 45 deg | 56.42 | 48.81 | 60.14 | 65.24 | met |
-| buffer_phase_margin | >= 45 deg | 65.88 | 70.81 | 67.27 | 68.14 | met |
-| tracking_phase_margin | >= 45 deg | 82.92 | 85.63 | 88.14 | 74.43 | met |
-| buffer_range | >= 50 % |  | 99.68 |  |  | met |
-| startup | <= 2 % | 0.06046 | 0.01772 | 0.006782 | 0.3456 | met |
-| bias_startup | >= 90 % | 99.82 | 99.87 | 99.64 | 99.84 | met |
-| iq | <= 420 uA | 398.8 |  |  |  | met |
-| iq_low | <= 200 uA | 398.8 |  |  |  | missed (stretch) |
-| shutdown | <= 1 uA | 0.0403 |  |  |  | met |
+| psr | <= -26 dB | -28.48 | -26.58 | -26.38 | -27.95 | met |
+| psr_hf | <= -15 dB | -10.7 | -13.39 | -12.17 | -12.21 | stretch, printed only |
+| undershoot | <= 120 mV | 113.6 | 91.14 | 127.9 | 154.4 | missed, listed open |
+| regulation | <= 12 mV | 0.5079 | 0.3936 | 0.363 | 0.8249 | met |
+| vout_typical | <= 1 % | 0.158 |  |  |  | met |
+| vout | <= 2 % | 0.158 | 0.1199 | 0.1563 | 0.2177 | met |
+| vout_sigma | <= 8 mV | 3.773 |  |  |  | met |
+| phase_margin | >= 45 deg | 50.05 | 52.54 | 56.92 | 68.1 | met |
+| buffer_phase_margin | >= 45 deg | 61.81 | 70.31 | 61.47 | 64.82 | met |
+| tracking_phase_margin | >= 45 deg | 84.37 | 84.15 | 87.99 | 79.87 | met |
+| buffer_range | >= 50 % |  | 99.41 |  |  | met |
+| startup | <= 2 % | 0.4035 | 0.9989 | 1.405 | 0.2923 | met |
+| bias_startup | >= 90 % | 99.97 | 99.99 | 99.94 | 99.97 | met |
+| iq | <= 420 uA | 387.9 |  |  |  | met |
+| iq_low | <= 200 uA | 387.9 |  |  |  | stretch, printed only |
+| shutdown | <= 1 uA | 0.04055 |  |  |  | met |
 | model_agreement | <= 3 dB |  |  |  |  | not built |
 | model_psr | <= -26 dB |  |  |  |  | not built |
+| step_after_startup | <= 120 mV | 224.7 | 179.3 | 209.6 | 267 | missed, listed open |
+| psr_box | <= -26 dB | -23.54 | -23.37 | -23.37 | -18.23 | missed |
+| psr_mismatch | <= -26 dB | -26.13 | -24.51 | -25.16 | -24.24 | missed |
+| undershoot_mismatch | <= 120 mV | 122.8 | 101.5 | 140.3 | 169.6 | missed |
+| phase_margin_mismatch | >= 45 deg | 45.83 |  |  |  | met |
 
-The project adds one row of its own, step_after_startup: the undershoot of a 0.1 to 10 mA step 20 us after a 1 us supply ramp, held to 120 mV at every corner. The deck judges the step only when VOUT has settled within 2 % before it. The same run gave 186 mV at tt, 174 mV at ss_cold, 184 mV at ss_hot and 200 mV at ff_hot, so it is missed and listed.
+The project adds step_after_startup (a 0.1 to 10 mA step 20 us after the supply ramp, judged only from a settled VOUT), psr_box, psr_mismatch, undershoot_mismatch and phase_margin_mismatch. model_agreement and model_psr wait for the real-number model.
+
+signoff/core.toml judges ldo_core alone: zero DRC errors (KLayout deck and Magic), LVS match, extraction, and the buffer's closed-loop bandwidth from x to gf with the fast section as load held to 150 MHz (315, 282, 268 and 392 MHz at tt, ss_cold, ss_hot and ff_hot, extracted). The drawn core is 138.8 x 67.2 um (9328 um^2, doc/ldo_core_layout.png). A copy with the fast section drawn one finger short must fail LVS, and does.
+
+Supply current less the load, from the psr bench of the same run:
+
+| load | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 0.1 mA | 481 uA | 330 uA | 422 uA | 748 uA |
+| 10 mA | 388 uA | 317 uA | 341 uA | 606 uA |
+
+The split ratio was swept under 100 mVpp supply ripple (`make split`, doc/split_sweep.rst, schematic). No share from 20 to 50 % of the pass width clipped the fast section, and the 400 um fast section over the 1500 um slow one (21 %) is kept, because the fast width is set by the 10 mA step at ss -40 C.
 
 ## Ports of `ldo`
 
@@ -56,32 +88,37 @@ The project adds one row of its own, step_after_startup: the undershoot of a 0.1
 | vdd | supply | 1.7 to 1.95 V, also the source of both pass sections |
 | vss | ground | |
 | vref | input | 0.9 V reference; the benches drive it through 10 kOhm |
-| en | input | 1.8 V CMOS level; low turns every bias off and pulls both pass gates to vdd |
+| en | input | 1.8 V CMOS level; low turns every bias off, pulls both pass gates to vdd and discharges the soft start |
 | vout | output | force side: pass drains and the output capacitor |
 | vsns | input | sense side: divider top and FVF source; tied to vout at the load |
 
-ldo_core adds gf and gfs (the buffer output and its feedback, tied together at the far end of the fast gate) and vb and vbg (the filtered gate reference and the common-gate device's gate), so the buffer and tracking loops can be broken in the benches.
+ldo wraps ldo_loops, which brings out the buffer loop (gf and gfs) and the tracking loop (vb and vbg) so the benches can break them. ldo_core's own ports add x (the buffer input) and vr (the vb replica).
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make sim` | runs the typical-corner benches through `signoff sim` and prints their figures |
-| `make test` | `signoff run signoff/letsplit.toml`, whole, then the project's own unit tests (`python3 tests/run.py`) |
+| `make sim` | the typical-corner benches through `signoff sim`, and buffer_range at its corner |
+| `make layout` | draws build/ldo_core.gds from layout/core.py |
+| `make test` | draws the core, runs `signoff run` on signoff/letsplit.toml and signoff/core.toml, then the unit tests (`python3 tests/run.py`) |
+| `make op` | the operating points that the netlist comments quote (schematic, device probes) |
+| `make split` | the split-ratio sweep, writing doc/split_sweep.rst and doc/split_sweep.png |
+| `make crossings` | the crossings run, writing doc/crossings_table.rst |
 
-CI runs `.ci/run`, which checks the tools, prints signoff/pending and calls `make test`.
+CI runs `.ci/run`, which checks the tools, prints signoff/pending and calls `make test`. A full run takes about 12 minutes on 8 cores.
 
 ## Tools
 
-The project needs `signoff` (the sign-off command, installed on the machine), ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3.11 or newer and GNU make. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, which is the one list of what is unmet or not yet built.
+The project needs `signoff` (the sign-off command, installed on the machine), ngspice 45, Magic, Netgen and KLayout (used by signoff), the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3.11 or newer with the klayout module, and GNU make; `make split` also needs matplotlib. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, which is the one list of what is unmet or not yet built.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | spice/ | one block a file; ldo.spice is the top level, ldo_cout.spice is generated by scripts/gen_cout.py |
-| benches/ | one ngspice deck a bench; ldo_probe.inc is the top level with the inner loops brought out |
-| signoff/ | letsplit.toml, the locked limits copy, pending |
-| scripts/ | the loop-crossing measurement used by buffer_loop, the capacitor generator and the results table |
-| tests/ | unit tests of the project's own measurement code |
-| doc/ | design review, design failures |
+| benches/ | one ngspice deck a bench; measure_psr.inc, measure_droop.inc and tian.inc are the measurements that several benches include |
+| layout/ | the klayout.db scripts that draw ldo_core, with their own README |
+| signoff/ | letsplit.toml, the locked limits copy, core.toml, pending |
+| scripts/ | the loop-crossing measurement, the capacitor generator, the split sweep, the crossings run and the results table |
+| tests/ | unit tests of the project's measurements and scripts, synthetic networks in tests/cases, the layout fault in tests/faults |
+| doc/ | design review, design failures, split sweep, crossings table, layout picture |
