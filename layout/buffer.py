@@ -166,11 +166,7 @@ def pair(layout, name, kind, w, l, nf, body_is_source):
         bottom = snap(metal_y[0] + index * (height + 0.2))
         bands[net] = (bottom, snap(bottom + height))
     for x, net in zip(columns, nets):
-        for y in licon_ys:
-            part.box("licon", x - 0.085, y, x + 0.085, y + 0.17)
-        part.box("li", x - 0.085, li_y[0], x + 0.085, li_y[1])
-        for y in mcon_ys:
-            part.box("mcon", x - 0.085, y, x + 0.085, y + 0.17)
+        devices.contact_column(part, x, licon_ys, li_y, mcon_ys)
         part.box("met1", x - 0.13, metal_y[0], x + 0.13, metal_y[1])
         for y in devices.fit(bands[net][0] + 0.085, bands[net][1] - 0.085, 0.15, 0.32):
             part.box("via", x - 0.075, y, x + 0.075, y + 0.15)
@@ -529,27 +525,22 @@ def draw(layout, region, terminals):
     return part
 
 
+def feed(layout, part, pad, wire, start, rise):
+    """Runs met3 up from a buffer wire by rise um, across and down onto a fast-section pad."""
+    x = snap(pad.center().x)
+    landing = box(x - 0.5, pad.bottom + 0.1, x + 0.5, pad.bottom + 1.1)
+    devices.via_stack(layout, part.cell, landing, "met1", "met3")
+    part.box("met3", wire.left, start, wire.right, start + rise + 0.4)
+    part.box("met3", min(x - 0.2, wire.left), start + rise, max(x + 0.2, wire.right), start + rise + 0.4)
+    part.box("met3", x - 0.2, start + rise, x + 0.2, landing.top)
+
+
 def links(layout, terminals, gf_exit, gfs_wire, vdd_stack):
     part = devices.Part(layout, "ldo_buffer_links")
     start = gf_exit.top
 
-    # gf to the left end of the gate strap
-    pad = terminals["gf"][0][1]
-    x = snap(pad.center().x)
-    landing = box(x - 0.5, pad.bottom + 0.1, x + 0.5, pad.bottom + 1.1)
-    devices.via_stack(layout, part.cell, landing, "met1", "met3")
-    part.box("met3", gf_exit.left, start, gf_exit.right, start + 2.4)
-    part.box("met3", min(x - 0.2, gf_exit.left), start + 2.0, max(x + 0.2, gf_exit.right), start + 2.4)
-    part.box("met3", x - 0.2, start + 2.0, x + 0.2, landing.top)
-
-    # gfs to the sense pad
-    pad = terminals["gfs"][0][1]
-    x = snap(pad.center().x)
-    landing = box(x - 0.5, pad.bottom + 0.1, x + 0.5, pad.bottom + 1.1)
-    devices.via_stack(layout, part.cell, landing, "met1", "met3")
-    part.box("met3", gfs_wire.left, start, gfs_wire.right, start + 3.4)
-    part.box("met3", min(x - 0.2, gfs_wire.left), start + 3.0, max(x + 0.2, gfs_wire.right), start + 3.4)
-    part.box("met3", x - 0.2, start + 3.0, x + 0.2, landing.top)
+    feed(layout, part, terminals["gf"][0][1], gf_exit, start, 2.0)
+    feed(layout, part, terminals["gfs"][0][1], gfs_wire, start, 3.0)
 
     # vdd on met4 over the vout rail
     rail = terminals["vdd"][0][1]

@@ -177,6 +177,15 @@ def tap(layout, name, length, kind):
 # MOS finger array
 
 
+def contact_column(part, x, licon_ys, li_y, mcon_ys):
+    """licon, li and mcon of one source or drain column centred at x."""
+    for y in licon_ys:
+        part.box("licon", x - 0.085, y, x + 0.085, y + 0.17)
+    part.box("li", x - 0.085, li_y[0], x + 0.085, li_y[1])
+    for y in mcon_ys:
+        part.box("mcon", x - 0.085, y, x + 0.085, y + 0.17)
+
+
 def mos(layout, name, kind, w, l, nf, dummies=False, taps=("top",), body_is_source=False, rail=0.5):
     """Finger array: gate strap (met1) below, source rail (met1) above, drain band (met2) over the diffusion.
 
@@ -263,11 +272,7 @@ def mos(layout, name, kind, w, l, nf, dummies=False, taps=("top",), body_is_sour
         metal_y = [snap_down(middle - 0.18), snap_down(middle - 0.18) + 0.36]
     via_ys = fit(metal_y[0] + 0.085, metal_y[1] - 0.085, 0.15, 0.32)
     for x, net in zip(columns, nets):
-        for y in licon_ys:
-            part.box("licon", x - 0.085, y, x + 0.085, y + 0.17)
-        part.box("li", x - 0.085, li_y[0], x + 0.085, li_y[1])
-        for y in mcon_ys:
-            part.box("mcon", x - 0.085, y, x + 0.085, y + 0.17)
+        contact_column(part, x, licon_ys, li_y, mcon_ys)
         if net == "s":
             part.box("met1", x - 0.13, metal_y[0], x + 0.13, rail_bottom)
         else:
