@@ -37,7 +37,7 @@ XRF gfs gfb vss sky130_fd_pr__res_high_po w=0.35 l=106 $ 100 kOhm
 XRG gfb gfr vss sky130_fd_pr__res_high_po w=0.35 l=215 $ 200 kOhm, about 5 uA from gf
 XMRG gfr enp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ opens the divider with EN low, when gf sits at vdd
 XCF gfs gfb sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 57 fF against about 60 fF on gfb: the gain rises above 20 MHz, which the 10 MHz rejection needs, and the margin sets how far
-XCG gfb vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ 18 fF with the 12 fF buffer input makes Rf Cf = Rg Cg
+XCG gfb vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ 18 fF; with the buffer input and 31 fF of drawn wiring it loads gfb with about 60 fF
 
 * enable
 XM21 gf enp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ holds the pass gate off
