@@ -7,29 +7,15 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices  # noqa: E402
 import fast  # noqa: E402
 
-CORNERS = """
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 1.8
-temp = 27
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
-[[corner]]
-name = "ss_cold"
-process = "ss"
-vdd = 1.7
-temp = -40
-res = "high"
-cap = "high"
 
-[[corner]]
-name = "ff_hot"
-process = "ff"
-vdd = 1.95
-temp = 85
-res = "low"
-cap = "low"
-"""
+def corners():
+    """The [[corner]] tables of signoff/core.toml, so the check configurations run the same corners."""
+    with open(os.path.join(ROOT, "signoff", "core.toml")) as stream:
+        text = stream.read()
+    start = text.index("[[corner]]")
+    return text[start:text.index("[library]", start)]
 
 
 def new_layout():
@@ -157,7 +143,7 @@ SAMPLES = {
 
 def write_config(path, name, cells, layout, schematic):
     with open(path, "w") as stream:
-        stream.write(f'kind = "analog"\nkit = "sky130"\nname = "{name}"\n{CORNERS}\n[library]\n'
+        stream.write(f'kind = "analog"\nkit = "sky130"\nname = "{name}"\n{corners()}\n[library]\n'
                      f'cells = [{cells}]\nlayout = "{layout}"\nschematic = "{schematic}"\n')
 
 
