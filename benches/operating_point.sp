@@ -29,6 +29,9 @@ let injector_gm_ms = @m.xheavy.xloops.xcore.xfvf.xmpsr.msky130_fd_pr__pfet_01v8_
 let fast_share_pct = abs(@m.xheavy.xloops.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[id]) / (abs(@m.xheavy.xloops.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xheavy.xloops.xslow.xm1.msky130_fd_pr__pfet_01v8[id])) * 100
 let fast_share_light_pct = abs(@m.xlight.xloops.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[id]) / (abs(@m.xlight.xloops.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xlight.xloops.xslow.xm1.msky130_fd_pr__pfet_01v8[id])) * 100
 let fast_gds_heavy_ms = @m.xheavy.xloops.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[gds] * 1e3
+let buffer_tail_ua = abs(@m.xheavy.xloops.xcore.xbuffer.xm6.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let buffer_output_ua = abs(@m.xheavy.xloops.xcore.xbuffer.xm18.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let speed_reference_ua = abs(@m.xheavy.xloops.xbias.xmv2.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 let x_light = v(xlight.xloops.x)
 let x_heavy = v(xheavy.xloops.x)
 let gf_light = v(xlight.gf)
@@ -36,5 +39,6 @@ let gs_light = v(xlight.xloops.gs)
 let gf_heavy = v(xheavy.gf)
 let gs_heavy = v(xheavy.xloops.gs)
 print cg_light_ua cg_heavy_ua cg_gm_heavy_ms cg_gds_light_ms sink_ua injector_ua injector_gm_ms
+print buffer_tail_ua buffer_output_ua speed_reference_ua
 print fast_share_pct fast_share_light_pct fast_gds_heavy_ms x_light x_heavy gf_light gs_light gf_heavy gs_heavy
 .endc

@@ -7,7 +7,7 @@ XMBOFF ib enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * common gate and x load
 XMCG x vbg vsns vsns sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=10 ad=5.8 as=5.8 pd=42.3 ps=42.3 $ wide for a low saturation drop, so x can near 0.96 V at ff 85 C and light load; body on vsns keeps vdd off x
 XRX x vss vss sky130_fd_pr__res_high_po w=0.69 l=26.7 $ 13 kOhm sets A_x with gm_cg, and the injection against R_D
-XMSX x ib vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=14 ad=8.12 as=8.12 pd=60.1 ps=60.1 $ 73 uA at tt (65 to 79 over the corners) from the speed reference; the common gate keeps 54 to 82 uA
+XMSX x ib vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=14 ad=8.12 as=8.12 pd=60.1 ps=60.1 $ 68 uA at tt (60 to 75 over the corners) from the speed reference; the common gate keeps 48 to 78 uA
 
 * supply injection
 XMPR ib_psr ib_psr vsns vsns sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 1/6 of M_PSR at 5 uA, so the drop on R_D is about vdd - vsns
