@@ -81,10 +81,7 @@ def build(path):
     place_part(layout, top, placed, "buffer", BUFFER_REGION)
     place_part(layout, top, placed, "fvf", FVF_REGION)
     label_ports(layout, top, placed)
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    layout.write(path)
-    box = top.dbbox()
-    print(f"{path}: ldo_core {box.width():.2f} x {box.height():.2f} um")
+    devices.write(layout, top, path)
 
 
 if __name__ == "__main__":

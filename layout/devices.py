@@ -1,4 +1,5 @@
 import math
+import os
 
 import klayout.db as db
 
@@ -144,6 +145,15 @@ def port(layout, cell, layer, box, name):
     draw(layout, cell, (number, 16), box)
     text = db.DText(name, db.DTrans(box.center().x, box.center().y))
     cell.shapes(layout.layer(number, 5)).insert(text)
+
+
+
+def write(layout, cell, path):
+    """Writes the layout to path, making its folder, and reports the cell's size."""
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    layout.write(path)
+    box = cell.dbbox()
+    print(f"{path}: {cell.name} {box.width():.2f} x {box.height():.2f} um")
 
 
 # body ties

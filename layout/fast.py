@@ -55,10 +55,7 @@ def main(path):
     for name in ("vdd", "gf", "vout"):
         layer, box = fast.terminals[name][0]
         devices.port(layout, top, layer, box, name)
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    layout.write(path)
-    box = fast.bbox()
-    print(f"{path}: ldo_pass_fast {box.width():.2f} x {box.height():.2f} um")
+    devices.write(layout, top, path)
 
 
 if __name__ == "__main__":
