@@ -79,7 +79,7 @@ Supply current less the load, from the psr bench of the same run:
 | 0.1 mA | 481 uA | 330 uA | 422 uA | 748 uA |
 | 10 mA | 388 uA | 317 uA | 341 uA | 606 uA |
 
-The split ratio was swept under 100 mVpp supply ripple (`make split`, doc/split_sweep.rst, schematic). No share from 20 to 50 % of the pass width clipped the fast section, and the 400 um fast section over the 1500 um slow one (21 %) is kept, because the fast width is set by the 10 mA step at ss -40 C.
+The split ratio was swept under 100 mVpp supply ripple (`make split`, doc/split_sweep.rst, on the schematic without wiring loads, because the sweep changes the drawn fast width). No share from 20 to 50 % of the pass width clipped the fast section, and the 400 um fast section over the 1500 um slow one (21 %) is kept, because the fast width is set by the 10 mA step at ss -40 C.
 
 ## Ports of `ldo`
 
