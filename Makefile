@@ -1,7 +1,7 @@
 CONFIG := signoff/letsplit.toml
 TYPICAL := dc psr loop buffer_loop tracking_loop loadstep startup bias_start supply
 
-.PHONY: sim test unit netlists layout op split crossings
+.PHONY: sim test unit netlists layout op split crossings plots
 
 sim:
 	signoff sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
@@ -26,6 +26,9 @@ split:
 
 crossings:
 	python3 scripts/corner_crossings.py
+
+plots: layout
+	python3 scripts/plots.py
 
 # operating points with the currents that the netlist comments quote; device probes need the schematic
 op:

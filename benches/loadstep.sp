@@ -13,6 +13,8 @@ iload vout 0 pwl(0 0.1m 1u 0.1m 1.005u 10m)
 .tran 0.2n 4u
 
 .control
+* the load current is saved for the datasheet curve only
+save all @iload[current]
 run
 set droop_from = 1u
 set droop_to = 4u
@@ -25,4 +27,16 @@ set droop_to = 4u
 if abs(vout_before - 1.4) > 0.07
   echo "Error: VOUT before the step is not at the designed operating point"
 end
+
+* curve for the datasheet, on a 1 ns grid to keep the file small
+set step_plot = $curplot
+setplot new
+let time = vector(4001) * 1n
+setscale time
+let vout = interpolate({$step_plot}.v(vout))
+let iload = interpolate({$step_plot}.@iload[current])
+set wr_singlescale
+set wr_vecnames
+wrdata loadstep.dat vout iload
+setplot $step_plot
 .endc

@@ -47,4 +47,9 @@ meas ac gain_at_180 find tmag at=f180
 let gain_margin_db = -gain_at_180
 let dc_gain_db = tmag[0]
 print pm_deg crossover_hz gain_margin_db dc_gain_db
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat tmag tph
 .endc

@@ -36,4 +36,9 @@ meas ac x_1mhz_db find x_ripple at=1meg
 meas ac gate_1mhz find gate_ratio at=1meg
 
 print vb_db x_1mhz_db gate_1mhz
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata psr.dat psr
 .endc

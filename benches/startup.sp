@@ -51,4 +51,16 @@ if step_error_pct < 2
   let step_undershoot_mv = (before_step - step_min) * 1000
   print step_undershoot_mv
 end
+
+* first 30 us of the ramp for the datasheet, on a 10 ns grid to keep the file small
+set ramp_plot = $curplot
+setplot new
+let time = vector(3001) * 10n
+setscale time
+let supply = interpolate({$ramp_plot}.v(vd1))
+let vout = interpolate({$ramp_plot}.v(vout1))
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat supply vout
+setplot $ramp_plot
 .endc

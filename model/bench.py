@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+import math, os, subprocess, sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import extract, fit, tones
+
+ROOT = extract.ROOT
+BAND = (10e3, 10e6)
+COMPARED = [30e3, 100e3, 1e6, 10e6]
+
+
+def blocks(workdir):
+    text = extract.run_deck(os.path.join(ROOT, "model", "blocks.sp"), workdir)
+    return extract.printed(text, ["dc_vout", "dc_isense", "dc_ifast", "dc_idivider"])
+
+
+def simulate(workdir):
+    """the tone record, compiled by Verilator because Icarus takes minutes over it"""
+    build = subprocess.run(["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                            "-I" + workdir, "--top-module", "tb_tones", "--Mdir", os.path.join(workdir, "tones_obj"),
+                            "-o", "tones", os.path.join(ROOT, "model", "ldo_model.sv"),
+                            os.path.join(ROOT, "model", "tb_tones.sv")],
+                           capture_output=True, text=True)
+    with open(os.path.join(workdir, "verilator.log"), "w") as log:
+        log.write(build.stdout + build.stderr)
+    if build.returncode != 0:
+        raise SystemExit("verilator failed, see verilator.log")
+    run = subprocess.run([os.path.join(workdir, "tones_obj", "tones")], cwd=workdir, capture_output=True, text=True)
+    with open(os.path.join(workdir, "tones.log"), "w") as log:
+        log.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise SystemExit("the tone record failed, see tones.log")
+
+
+def transistor_psr(workdir):
+    table = fit.read_table(os.path.join(workdir, "regulator_ac.dat"))
+    values = [20 * math.log10(abs(complex(re.real, im.real))) for re, im in zip(table["psr_re"], table["psr_im"])]
+    return table["frequency"], values
+
+
+def main():
+    workdir = os.path.abspath(os.environ.get("SIGNOFF_DIR") or sys.argv[1])
+    iload = float(os.environ.get("SIGNOFF_ILOAD", "0.01"))
+    op = extract.operating_point(workdir)
+    op.update(blocks(workdir))
+    op["iload"] = iload
+    params, errors, _, _ = fit.derive(workdir)
+    values = fit.model_parameters(params, op, op["dc_idivider"] / op["op_vout"])
+    fit.write_parameters(os.path.join(workdir, "params.svh"), values)
+    simulate(workdir)
+
+    model = tones.rejection(os.path.join(workdir, "tones.dat"))
+    frequencies, transistors = transistor_psr(workdir)
+    with open(os.path.join(workdir, "model_psr.dat"), "w") as table:
+        table.write("frequency model_psr_db transistor_psr_db\n")
+        for frequency, value in model.items():
+            table.write(f"{frequency:g} {value:.3f} {tones.interpolate_db(frequencies, transistors, frequency):.3f}\n")
+
+    in_band = [value for frequency, value in model.items() if BAND[0] <= frequency <= BAND[1]]
+    print(f"psr_db = {max(in_band):.3f}")
+    names = {30e3: "psr_30khz_error_db", 100e3: "psr_100khz_error_db", 1e6: "psr_1mhz_error_db", 10e6: "psr_10mhz_error_db"}
+    worst = 0.0
+    for frequency in COMPARED:
+        if frequency not in model:
+            raise SystemExit(f"no model tone at {frequency:g} Hz")
+        error = abs(model[frequency] - tones.interpolate_db(frequencies, transistors, frequency))
+        worst = max(worst, error)
+        print(f"{names[frequency]} = {error:.3f}")
+    print(f"psr_error_db = {worst:.3f}")
+
+
+if __name__ == "__main__":
+    main()
