@@ -7,6 +7,7 @@ import extract, fit, tones
 ROOT = extract.ROOT
 BAND = (10e3, 10e6)
 COMPARED = [30e3, 100e3, 1e6, 10e6]
+NAMES = {30e3: "psr_30khz_error_db", 100e3: "psr_100khz_error_db", 1e6: "psr_1mhz_error_db", 10e6: "psr_10mhz_error_db"}
 
 
 def blocks(workdir):
@@ -40,11 +41,16 @@ def transistor_psr(workdir):
 
 def main():
     workdir = os.path.abspath(os.environ.get("SIGNOFF_DIR") or sys.argv[1])
-    iload = float(os.environ.get("SIGNOFF_ILOAD", "0.01"))
+    if "SIGNOFF_ILOAD" not in os.environ:
+        raise SystemExit("SIGNOFF_ILOAD is not set")
+    iload = float(os.environ["SIGNOFF_ILOAD"])
     op = extract.operating_point(workdir)
     op.update(blocks(workdir))
     op["iload"] = iload
-    params, errors, _, _ = fit.derive(workdir)
+    params, residuals, _, _ = fit.derive(workdir)
+    with open(os.path.join(workdir, "fit.log"), "w") as log:
+        for name, residual in residuals.items():
+            log.write(f"{name} {params[name]} rms relative error {residual:.4f}\n")
     values = fit.model_parameters(params, op, op["dc_idivider"] / op["op_vout"])
     fit.write_parameters(os.path.join(workdir, "params.svh"), values)
     simulate(workdir)
@@ -56,17 +62,11 @@ def main():
         for frequency, value in model.items():
             table.write(f"{frequency:g} {value:.3f} {tones.interpolate_db(frequencies, transistors, frequency):.3f}\n")
 
-    in_band = [value for frequency, value in model.items() if BAND[0] <= frequency <= BAND[1]]
-    print(f"psr_db = {max(in_band):.3f}")
-    names = {30e3: "psr_30khz_error_db", 100e3: "psr_100khz_error_db", 1e6: "psr_1mhz_error_db", 10e6: "psr_10mhz_error_db"}
-    worst = 0.0
-    for frequency in COMPARED:
-        if frequency not in model:
-            raise SystemExit(f"no model tone at {frequency:g} Hz")
-        error = abs(model[frequency] - tones.interpolate_db(frequencies, transistors, frequency))
-        worst = max(worst, error)
-        print(f"{names[frequency]} = {error:.3f}")
-    print(f"psr_error_db = {worst:.3f}")
+    print(f"psr_db = {tones.worst_in_band(model, *BAND):.3f}")
+    errors = tones.errors_db(model, frequencies, transistors, COMPARED)
+    for frequency, error in errors.items():
+        print(f"{NAMES[frequency]} = {error:.3f}")
+    print(f"psr_error_db = {max(errors.values()):.3f}")
 
 
 if __name__ == "__main__":

@@ -66,3 +66,21 @@ def interpolate_db(frequencies, values_db, frequency):
             share = math.log(frequency / low) / math.log(high / low) if high > low else 0.0
             return values_db[index - 1] + share * (values_db[index] - values_db[index - 1])
     raise ValueError(f"{frequency:g} Hz not bracketed")
+
+
+def worst_in_band(rejection_db, low, high):
+    """the largest (worst) rejection among the tones from low to high"""
+    inside = [value for frequency, value in rejection_db.items() if low <= frequency <= high]
+    if not inside:
+        raise ValueError(f"no tone from {low:g} to {high:g} Hz")
+    return max(inside)
+
+
+def errors_db(rejection_db, sweep_frequencies, sweep_db, compared):
+    """model minus sweep magnitude at each compared frequency, which must be a tone"""
+    result = {}
+    for frequency in compared:
+        if frequency not in rejection_db:
+            raise ValueError(f"no model tone at {frequency:g} Hz")
+        result[frequency] = abs(rejection_db[frequency] - interpolate_db(sweep_frequencies, sweep_db, frequency))
+    return result
