@@ -56,6 +56,12 @@ def status_of(report, row):
     return status + (", listed open" if "pending" in item else "")
 
 
+def source_of(row):
+    """where a row's figure comes from: the model, the schematic buffer alone, or the regulator with ldo_core extracted"""
+    bench = row["figure"].split(".")[0]
+    return {"model": "model", "buffer_range": "schematic"}.get(bench, "extracted")
+
+
 def table(run, limits, project):
     with open(os.path.join(run, "report.json")) as stream:
         report = json.load(stream)
@@ -63,13 +69,13 @@ def table(run, limits, project):
         records = list(csv.DictReader(stream))
     with open(limits, "rb") as stream:
         corners = [corner["name"] for corner in tomllib.load(stream)["corner"]]
-    lines = ["| row | limit | " + " | ".join(corners) + " | status |", "|---|---|" + "---|" * len(corners) + "---|"]
+    lines = ["| row | limit | " + " | ".join(corners) + " | from | status |", "|---|---|" + "---|" * len(corners) + "---|---|"]
     for row in rows_of(limits, project):
         limit = (f"<= {row['max']:g}" if "max" in row else f">= {row['min']:g}") + f" {row['unit']}"
         found = worst_by_corner(records, row, corners)
         cells = [f"{found[corner]:.4g}" if corner in found else "" for corner in corners]
         status = status_of(report, row) if found else "not built"
-        lines.append(f"| {row['name']} | {limit} | " + " | ".join(cells) + f" | {status} |")
+        lines.append(f"| {row['name']} | {limit} | " + " | ".join(cells) + f" | {source_of(row)} | {status} |")
     return "\n".join(lines)
 
 

@@ -57,5 +57,12 @@ class Status(unittest.TestCase):
             results_table.status_of(self.report(status="maybe"), {"name": "psr"})
 
 
+class Source(unittest.TestCase):
+    def test_sources(self):
+        self.assertEqual(results_table.source_of({"figure": "model.psr_db"}), "model")
+        self.assertEqual(results_table.source_of({"figure": "buffer_range.conducting_min_pct"}), "schematic")
+        self.assertEqual(results_table.source_of({"figure": "psr.psr_db"}), "extracted")
+
+
 if __name__ == "__main__":
     unittest.main()
