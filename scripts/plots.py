@@ -25,7 +25,7 @@ PSR_BAND_HZ = (1e4, 1e7)
 
 # written by the model bench in each run folder, one per corner and load
 MODEL_FILE = "model_psr.dat"
-MODEL_COLUMNS = ["frequency", "model_psr_db"]
+MODEL_COLUMNS = ["frequency", "model_psr_db", "transistor_psr_db"]
 
 
 def relative(path):
