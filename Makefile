@@ -1,7 +1,7 @@
 CONFIG := signoff/letsplit.toml
 TYPICAL := dc psr loop buffer_loop tracking_loop loadstep startup bias_start supply
 
-.PHONY: sim test unit netlists layout op split crossings plots
+.PHONY: sim test unit netlists layout op split crossings plots spectra
 
 sim:
 	signoff sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
@@ -29,6 +29,11 @@ crossings:
 
 plots: layout
 	python3 scripts/plots.py
+
+# the ripple runs on the model only; its parameters come from the model bench's block runs
+spectra:
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 3 --out build/spectra_params
+	python3 scripts/spectra.py
 
 # operating points with the currents that the netlist comments quote; device probes need the schematic
 op:
