@@ -1,7 +1,7 @@
 CONFIG := signoff/letsplit.toml
 TYPICAL := dc psr loop buffer_loop tracking_loop loadstep startup bias_start supply
 
-.PHONY: sim test unit netlists layout op split crossings plots spectra
+.PHONY: sim test unit netlists layout op split crossings plots model-check spectra
 
 sim:
 	signoff sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
@@ -10,10 +10,25 @@ sim:
 layout:
 	python3 layout/core.py build/ldo_core.gds
 
-test: layout
+test: layout model-check
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 	python3 tests/run.py
+
+# the two loads run at once because Icarus needs about four minutes for each; the bench's own exit
+# status is left to scripts/model_check.py, which reads both logs and allows only the listed misses
+MODEL_RUNS := build/model_check/spec/model
+MODEL_BENCH := build/model_check/tb_model
+
+model-check:
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_check
+	iverilog -g2012 -I $(MODEL_RUNS)/tt_iload_0.01 -o $(MODEL_BENCH)_10ma.vvp model/ldo_model.sv model/tb_model.sv
+	iverilog -g2012 -I $(MODEL_RUNS)/tt_iload_0.0001 -o $(MODEL_BENCH)_0.1ma.vvp model/ldo_model.sv model/tb_model.sv
+	vvp -n $(MODEL_BENCH)_10ma.vvp > $(MODEL_BENCH)_10ma.log 2>&1 & \
+	vvp -n $(MODEL_BENCH)_0.1ma.vvp > $(MODEL_BENCH)_0.1ma.log 2>&1; \
+	wait
+	cat $(MODEL_BENCH)_10ma.log $(MODEL_BENCH)_0.1ma.log
+	python3 scripts/model_check.py 10ma=$(MODEL_BENCH)_10ma.log 0.1ma=$(MODEL_BENCH)_0.1ma.log
 
 unit:
 	python3 tests/run.py
