@@ -2,7 +2,9 @@
 
 Letsplit-ldo is a 1.4 V, 10 mA low-dropout regulator for the analog rail of a CMOS image sensor's column readout, built on the SKY130 1.8 V devices. It runs from 1.7 to 1.95 V and -40 to 85 C into loads of 0.1 to 10 mA with 300 pF of MIM output capacitance, and its main figure is supply rejection of -26 dB or better from 10 kHz to 10 MHz. The PMOS pass device is split in two sections that share VOUT. A long-channel slow section, driven by a two-stage Miller error amplifier, sets the DC value. A minimum-length fast section, driven through a rail-to-rail buffer with a gain of 1.5 by a flipped-voltage-follower (FVF) stage, holds VOUT at high frequency with the output pole dominant. A supply-injection device (M_PSR) puts the supply ripple on the buffer input, so the fast gate follows the supply and the fast section's source-gate voltage stays still. M_PSR is sized so that the fast gate follows the supply by 1 + gds/gm of the fast section, about 1.15, rather than for 0 dB at the buffer input as the specification states, because the buffer has a gain of 1.5 (doc/design_review.rst, row 31). A slow tracking loop holds the fast gate a set offset above the slow gate, so the two sections share the load.
 
-The fast-path core (buffer, FVF amplifier and fast section) is drawn, DRC-clean and LVS-matched, and the regulator's rows are simulated with it extracted. A real-number SystemVerilog model (model/ldo_model.sv) takes its parameters from block runs at each corner and is compared with the transistors on supply rejection. The reference manual is doc/datasheet.rst. The IP has no logic: EN is a static pin on transistor inverters, so there is no RTL, logic testbench, reset test or OpenROAD flow. The design is not signed off. Supply rejection, phase margin, regulation, accuracy, start-up and quiescent current are met at the four sign-off corners; the undershoot at ss_hot and ff_hot, the project's rows over supply, temperature and mismatch, and the step after start-up are still missed (see Results and signoff/pending).
+The fast-path core (buffer, FVF amplifier and fast section) is drawn, DRC-clean and LVS-matched, and the regulator's rows are simulated with it extracted. A real-number SystemVerilog model (model/ldo_model.sv) takes its parameters from block runs at each corner and agrees with the transistors' supply rejection within 1.5 dB. The reference manual is doc/datasheet.md. The IP has no logic: EN is a static pin on transistor inverters, so there is no RTL, logic testbench, reset test or OpenROAD flow.
+
+The design is not signed off. Supply rejection, phase margin, regulation, accuracy, start-up, quiescent current and the model's rows are met at the four sign-off corners. The undershoot at ss_hot and ff_hot, the project's rows over supply, temperature and mismatch, and the step after start-up are still missed, and the curves show a ringing and an oscillation at ff_hot that no row catches (see Results and signoff/pending).
 
 ## Block diagram
 
@@ -27,72 +29,50 @@ en─┤ldo_bias├ib─┤ ldo_ea   ├── gs ─┬──┤ ldo_fvf      x
  ldo_core (drawn): ldo_buffer + ldo_fvf + ldo_pass_fast
 ```
 
-## Corners
-
-| corner | process | supply (V) | temperature (C) | R and C |
-|---|---|---|---|---|
-| tt | tt | 1.8 | 27 | typical |
-| ss_cold | ss | 1.7 | -40 | high |
-| ss_hot | ss | 1.7 | 85 | high |
-| ff_hot | ff | 1.95 | 85 | low |
-
-The project's row psr_box runs every corner's process at 1.7 and 1.95 V and at -40 and 85 C. The crossings run (`make crossings`, doc/crossings_table.rst) adds ss -40 C at 1.95 V, ff 85 C at 1.7 V, and passives against transistors.
-
 ## Results
 
-Figures are from one `signoff run signoff/letsplit.toml` on 2026-12-24 of the committed circuits, with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics. buffer_range sweeps the schematic buffer alone, and its range comes from two regulators with the extracted core. Each cell is the worst over the row's loads, supplies, temperatures or samples at that corner. The table is printed by `scripts/results_table.py` from the run's spec/values.csv, with each row's status as signoff gave it; a missed row stands in signoff/pending with its reason.
+Figures are from the `signoff run signoff/letsplit.toml` that CI ran on 2026-12-24 on a clean clone of commit 5a28d6b. The column "from" says where each figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic (its range comes from two regulators with the extracted core), and "model" is the real-number model with parameters from block runs at the same corner. Each cell is the worst over the row's loads, supplies, temperatures or samples at that corner. The table is printed by `scripts/results_table.py` from the run's spec/values.csv, with each row's status as signoff gave it; a missed row stands in signoff/pending with its reason.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
-|---|---|---|---|---|---|---|
-| psr | <= -26 dB | -28.48 | -26.58 | -26.38 | -27.95 | met |
-| psr_hf | <= -15 dB | -10.7 | -13.39 | -12.17 | -12.21 | stretch, printed only |
-| undershoot | <= 120 mV | 113.6 | 91.14 | 127.9 | 154.4 | missed, listed open |
-| regulation | <= 12 mV | 0.5079 | 0.3936 | 0.363 | 0.8249 | met |
-| vout_typical | <= 1 % | 0.158 |  |  |  | met |
-| vout | <= 2 % | 0.158 | 0.1199 | 0.1563 | 0.2177 | met |
-| vout_sigma | <= 8 mV | 3.773 |  |  |  | met |
-| phase_margin | >= 45 deg | 50.05 | 52.54 | 56.92 | 68.1 | met |
-| buffer_phase_margin | >= 45 deg | 61.81 | 70.31 | 61.47 | 64.82 | met |
-| tracking_phase_margin | >= 45 deg | 84.37 | 84.15 | 87.99 | 79.87 | met |
-| buffer_range | >= 50 % |  | 99.41 |  |  | met |
-| startup | <= 2 % | 0.4035 | 0.9989 | 1.405 | 0.2923 | met |
-| bias_startup | >= 90 % | 99.97 | 99.99 | 99.94 | 99.97 | met |
-| iq | <= 420 uA | 387.9 |  |  |  | met |
-| iq_low | <= 200 uA | 387.9 |  |  |  | stretch, printed only |
-| shutdown | <= 1 uA | 0.04055 |  |  |  | met |
-| model_agreement | <= 3 dB |  |  |  |  | not built |
-| model_psr | <= -26 dB |  |  |  |  | not built |
-| step_after_startup | <= 120 mV | 224.7 | 179.3 | 209.6 | 267 | missed, listed open |
-| psr_box | <= -26 dB | -23.54 | -23.37 | -23.37 | -18.23 | missed |
-| psr_mismatch | <= -26 dB | -26.13 | -24.51 | -25.16 | -24.24 | missed |
-| undershoot_mismatch | <= 120 mV | 122.8 | 101.5 | 140.3 | 169.6 | missed |
-| phase_margin_mismatch | >= 45 deg | 45.83 |  |  |  | met |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | from | status |
+|---|---|---|---|---|---|---|---|
+| psr | <= -26 dB | -28.48 | -26.58 | -26.38 | -27.95 | extracted | met |
+| psr_hf | <= -15 dB | -10.7 | -13.39 | -12.17 | -12.21 | extracted | stretch, printed only |
+| undershoot | <= 120 mV | 113.6 | 91.14 | 127.9 | 154.4 | extracted | missed, listed open |
+| regulation | <= 12 mV | 0.5079 | 0.3936 | 0.363 | 0.8249 | extracted | met |
+| vout_typical | <= 1 % | 0.158 |  |  |  | extracted | met |
+| vout | <= 2 % | 0.158 | 0.1199 | 0.1563 | 0.2177 | extracted | met |
+| vout_sigma | <= 8 mV | 3.773 |  |  |  | extracted | met |
+| phase_margin | >= 45 deg | 50.05 | 52.54 | 56.92 | 68.1 | extracted | met |
+| buffer_phase_margin | >= 45 deg | 61.81 | 70.31 | 61.47 | 64.82 | extracted | met |
+| tracking_phase_margin | >= 45 deg | 84.37 | 84.15 | 87.99 | 79.87 | extracted | met |
+| buffer_range | >= 50 % |  | 99.41 |  |  | schematic | met |
+| startup | <= 2 % | 0.4035 | 0.9989 | 1.405 | 0.2923 | extracted | met |
+| bias_startup | >= 90 % | 99.97 | 99.99 | 99.94 | 99.97 | extracted | met |
+| iq | <= 420 uA | 387.9 |  |  |  | extracted | met |
+| iq_low | <= 200 uA | 387.9 |  |  |  | extracted | stretch, printed only |
+| shutdown | <= 1 uA | 0.04055 |  |  |  | extracted | met |
+| model_agreement | <= 3 dB | 0.416 | 0.517 | 0.987 | 0.088 | model | met |
+| model_psr | <= -26 dB | -29.35 | -26.73 | -26.86 | -27.98 | model | met |
+| step_after_startup | <= 120 mV | 224.7 | 179.3 | 209.6 | 267 | extracted | missed, listed open |
+| psr_box | <= -26 dB | -23.54 | -23.37 | -23.37 | -18.23 | extracted | missed, listed open |
+| psr_mismatch | <= -26 dB | -26.13 | -24.51 | -25.16 | -24.24 | extracted | missed, listed open |
+| undershoot_mismatch | <= 120 mV | 122.8 | 101.5 | 140.3 | 169.6 | extracted | missed, listed open |
+| phase_margin_mismatch | >= 45 deg | 45.83 |  |  |  | extracted | met |
+| model_error | <= 3 dB | 0.876 | 0.517 | 0.987 | 1.453 | model | met |
 
-The project adds step_after_startup (a 0.1 to 10 mA step 20 us after the supply ramp, judged only from a settled VOUT), psr_box, psr_mismatch, undershoot_mismatch and phase_margin_mismatch. model_agreement and model_psr wait for the real-number model.
+The project adds step_after_startup (a 0.1 to 10 mA step 20 us after the supply ramp, judged only from a settled VOUT), psr_box, psr_mismatch, undershoot_mismatch, phase_margin_mismatch and model_error (the model's worst error at 30 kHz, 100 kHz, 1 MHz and 10 MHz). Two faults are planted in copies and caught in the same run: M_PSR at a tenth of its width fails model_psr, and the Miller capacitor on vdd fails phase_margin. The supply current at every corner is in the datasheet.
 
 signoff/core.toml judges ldo_core alone: zero DRC errors (KLayout deck and Magic), LVS match, extraction, and the buffer's closed-loop bandwidth from x to gf with the fast section as load held to 150 MHz (315, 282, 268 and 392 MHz at tt, ss_cold, ss_hot and ff_hot, extracted). The drawn core is 138.8 x 67.2 um (9328 um^2, doc/ldo_core_layout.png). A copy with the fast section drawn one finger short must fail LVS, and does.
 
-Supply current less the load, from the psr bench of the same run:
-
-| load | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| 0.1 mA | 481 uA | 330 uA | 422 uA | 748 uA |
-| 10 mA | 388 uA | 317 uA | 341 uA | 606 uA |
-
 The split ratio was swept under 100 mVpp supply ripple (`make split`, doc/split_sweep.rst, on the schematic without wiring loads, because the sweep changes the drawn fast width). No share from 20 to 50 % of the pass width clipped the fast section, and the 400 um fast section over the 1500 um slow one (21 %) is kept, because the fast width is set by the 10 mA step at ss -40 C.
+
+## Corners
+
+The corners tt, ss_cold, ss_hot and ff_hot are defined in the datasheet (Operating conditions) and in the locked limits file. The project's row psr_box runs every corner's process at 1.7 and 1.95 V and at -40 and 85 C. The crossings run (`make crossings`, doc/crossings_table.rst) adds ss -40 C at 1.95 V, ff 85 C at 1.7 V, and passives against transistors.
 
 ## Ports of `ldo`
 
-| port | direction | function |
-|---|---|---|
-| vdd | supply | 1.7 to 1.95 V, also the source of both pass sections |
-| vss | ground | |
-| vref | input | 0.9 V reference; the benches drive it through 10 kOhm |
-| en | input | 1.8 V CMOS level; low turns every bias off, pulls both pass gates to vdd and discharges the soft start |
-| vout | output | force side: pass drains and the output capacitor |
-| vsns | input | sense side: divider top and FVF source; tied to vout at the load |
-
-ldo wraps ldo_loops, which brings out the buffer loop (gf and gfs) and the tracking loop (vb and vbg) so the benches can break them. ldo_core's own ports add x (the buffer input) and vr (the vb replica).
+The ports are listed in the datasheet (Ports). ldo wraps ldo_loops, which brings out the buffer loop (gf and gfs) and the tracking loop (vb and vbg) so the benches can break them. ldo_core's own ports add x (the buffer input) and vr (the vb replica).
 
 ## Use
 
@@ -100,7 +80,7 @@ ldo wraps ldo_loops, which brings out the buffer loop (gf and gfs) and the track
 |---|---|
 | `make sim` | the typical-corner benches through `signoff sim`, and buffer_range at its corner |
 | `make layout` | draws build/ldo_core.gds from layout/core.py |
-| `make test` | draws the core, runs `signoff run` on signoff/letsplit.toml and signoff/core.toml, then the unit tests (`python3 tests/run.py`) |
+| `make test` | draws the core, runs the model's testbench (`make model-check`), `signoff run` on signoff/letsplit.toml and signoff/core.toml, then the unit tests (`python3 tests/run.py`) |
 | `make op` | the operating points that the netlist comments quote (schematic, device probes) |
 | `make split` | the split-ratio sweep, writing doc/split_sweep.rst and doc/split_sweep.png |
 | `make crossings` | the crossings run, writing doc/crossings_table.rst |
@@ -108,7 +88,7 @@ ldo wraps ldo_loops, which brings out the buffer loop (gf and gfs) and the track
 | `make spectra` | buck-ripple and column-logic spectra on the model, writing doc/spectra.rst and doc/spectra.png |
 | `make model-check` | the model's self-checking testbench in Icarus at tt, part of `make test` |
 
-CI runs `.ci/run`, which checks the tools, prints signoff/pending and calls `make test`. A full run takes about 12 minutes on 8 cores.
+CI runs `.ci/run`, which checks the tools, prints signoff/pending and calls `make test`. A full run takes about 20 minutes on 8 cores.
 
 ## Tools
 
