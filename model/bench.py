@@ -12,7 +12,16 @@ NAMES = {30e3: "psr_30khz_error_db", 100e3: "psr_100khz_error_db", 1e6: "psr_1mh
 
 def blocks(workdir):
     text = extract.run_deck(os.path.join(ROOT, "model", "blocks.sp"), workdir)
-    return extract.printed(text, ["dc_vout", "dc_isense", "dc_ifast", "dc_idivider"])
+    values = extract.printed(text, ["dc_vout", "dc_x", "dc_gs", "dc_vb", "dc_isense", "dc_ifast", "dc_idivider"])
+    return values
+
+
+def check_copies(op):
+    """the block runs must sit at the regulator's own operating point, or their transfers describe another circuit"""
+    for copy, regulator, tolerance in [("dc_vout", "op_vout", 1e-3), ("dc_x", "op_x", 5e-3), ("dc_gs", "op_gs", 5e-3),
+                                       ("dc_vb", "op_vb", 5e-3)]:
+        if abs(op[copy] - op[regulator]) > tolerance:
+            raise SystemExit(f"block runs at {copy} = {op[copy]:.4f} V, the regulator at {op[regulator]:.4f} V")
 
 
 def simulate(workdir):
@@ -46,6 +55,7 @@ def main():
     iload = float(os.environ["SIGNOFF_ILOAD"])
     op = extract.operating_point(workdir)
     op.update(blocks(workdir))
+    check_copies(op)
     op["iload"] = iload
     params, residuals, _, _ = fit.derive(workdir)
     with open(os.path.join(workdir, "fit.log"), "w") as log:
