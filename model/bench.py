@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-import math, os, subprocess, sys
+import math, os, re, subprocess, sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import extract, fit, tones
@@ -14,6 +14,20 @@ def blocks(workdir):
     text = extract.run_deck(os.path.join(ROOT, "model", "blocks.sp"), workdir)
     values = extract.printed(text, ["dc_vout", "dc_x", "dc_gs", "dc_vb", "dc_isense", "dc_ifast", "dc_idivider"])
     return values
+
+
+# set by the model itself from the netlist's values, not by the block runs
+FIXED = {"STEP", "START_SETTLED", "VREF", "SOFT_START_TAU"}
+
+
+def check_parameters(values):
+    """every parameter of the model must come from this run, or a stale default would stand in silently"""
+    with open(os.path.join(ROOT, "model", "ldo_model.sv")) as handle:
+        declared = set(re.findall(r"parameter\s+(?:real|bit)\s+(\w+)", handle.read()))
+    missing = declared - FIXED - set(values)
+    unknown = set(values) - declared
+    if missing or unknown:
+        raise SystemExit(f"parameters not written: {sorted(missing)}, not in the model: {sorted(unknown)}")
 
 
 def check_copies(op):
@@ -62,6 +76,7 @@ def main():
         for name, residual in residuals.items():
             log.write(f"{name} {params[name]} rms relative error {residual:.4f}\n")
     values = fit.model_parameters(params, op, op["dc_idivider"] / op["op_vout"])
+    check_parameters(values)
     fit.write_parameters(os.path.join(workdir, "params.svh"), values)
     simulate(workdir)
 

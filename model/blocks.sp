@@ -154,14 +154,12 @@ let gfdb = v(gf12)
 let gsdb = v(xdut12.gs)
 let fast_g = i(vout5)
 let fast_d = i(vout6)
-let fast_gate_d = i(vgf6)
 let slow_g = i(vout7)
-let slow_gate = i(vgs7)
 let slow_d = i(vout8)
 let cout = -i(vout10)
 set wr_singlescale
 set wr_vecnames
-wrdata blocks_ac.dat xv gfv gsv vbv gfvb gsvb isns xd gfd gsd vbd gfdb gsdb isnsd xb gfb isnsb trackvb trackgf trackgs fast_g fast_d fast_gate_d slow_g slow_gate slow_d cout
+wrdata blocks_ac.dat xv gfv gsv vbv gfvb gsvb isns xd gfd gsd vbd gfdb gsdb isnsd xb gfb isnsb trackvb trackgf trackgs fast_g fast_d slow_g slow_d cout
 quit 0
 .endc
 .end

@@ -171,12 +171,10 @@ def derive(workdir):
     params.update({
         "gm_slow": -table["slow_g"][0].real,
         "gds_slow": -table["slow_d"][0].real,
-        "c_gate_slow": -one("slow_gate").imag / w1,
         "c_drain_slow": -one("slow_d").imag / w1,
         "gm_fast": -table["fast_g"][0].real,
         "gds_fast": -table["fast_d"][0].real,
         "c_drain_fast": -one("fast_d").imag / w1,
-        "c_gate_drain_fast": one("fast_gate_d").imag / w1,
         "c_out": one("cout").imag / w1,
         # read above the tracking loop, whose open integrator in the block runs moves the replica current
         "g_sense": at(frequencies, table["isns"], 1e5).real,
@@ -213,7 +211,7 @@ def model_parameters(params, op, divider):
             out[f"{prefix}_Z{index + 1}"] = value
         for index, value in enumerate(pole_values):
             out[f"{prefix}_P{index + 1}"] = value
-    for name in ["gm_slow", "gds_slow", "c_gate_slow", "gm_fast", "gds_fast", "c_gate_drain_fast", "c_out",
+    for name in ["gm_slow", "gds_slow", "gm_fast", "gds_fast", "c_out",
                  "g_sense", "g_sense_supply", "g_sense_gate"]:
         out[name.upper()] = params[name]
     out["C_DRAINS"] = params["c_drain_slow"] + params["c_drain_fast"]

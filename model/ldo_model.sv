@@ -75,10 +75,8 @@ module ldo_model #(
     // pass sections and the output node
     parameter real GM_SLOW = 0.050,
     parameter real GDS_SLOW = 1.35e-3,
-    parameter real C_GATE_SLOW = 3.1e-12,
     parameter real GM_FAST = 0.031,
     parameter real GDS_FAST = 4.6e-3,
-    parameter real C_GATE_DRAIN_FAST = 20e-15,
     parameter real C_OUT = 300e-12,
     parameter real C_DRAINS = 1.2e-12,
     parameter real G_SENSE = 3.6e-4,

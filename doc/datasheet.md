@@ -88,13 +88,13 @@ Supply rejection at every corner and both loads, with ldo_core extracted, and th
 
 ## Split ratio
 
-The fast section is 400 um of the 1900 um total (21 %). The split was swept from 20 to 50 % of the width at tt under 100 mVpp supply ripple at 0.1, 1 and 10 MHz, with the total width held (`make split`, doc/split_sweep.rst, on the schematic without wiring loads). No share clipped the fast section or its gate, so the width is set by the load step instead: 400 um sources the whole 10 mA step at ss -40 C with gf at 0.25 V and 0.3 V across it. The tracking loop then sets the share of current, about 45 % in the fast section at 10 mA at tt.
+The fast section is 400 um of the 1900 um total (21 %). The split was swept from 20 to 50 % of the width at tt under 100 mVpp supply ripple at 0.1, 1 and 10 MHz, with the total width held (`make split`, doc/split_sweep.rst, on the schematic without wiring loads). No share clipped the fast section or its gate, so the width is set by the load step instead: 400 um sources the whole 10 mA step at ss -40 C with gf at 0.25 V and 0.3 V across it. The tracking loop then sets the share of current, about 45 % in the fast section at 10 mA at tt (4.56 of 10.06 mA at the model bench's operating point, ldo_core extracted).
 
 ![split_sweep](split_sweep.png)
 
 ## Compensation
 
-The regulator has four feedback loops. The composite loop, measured by Tian's method between vsns and vout, is dominated by the output capacitor and crosses where the fast loop's transconductance (about gm_fast x A_x x 1.28, 0.13 S at tt and 10 mA) meets 300 pF, near 70 MHz. The buffer's own loop runs at a gain of 1.5 and must be faster still, and its divider capacitor (57 fF) lifts the gain above 20 MHz for the rejection at 10 MHz. The slow loop's error amplifier is a two-stage Miller design with 1.27 pF and a 29 kOhm zero resistor, about 5 MHz of gain-bandwidth, and hands the DC value to the slow section well below the fast loop's crossover. The tracking loop is an integrator on gf against gs with a 10 pF capacitor and about 5 nA of tail current, so it crosses under 10 kHz and never interacts with the others.
+The regulator has four feedback loops. The composite loop, measured by Tian's method between vsns and vout, is dominated by the output capacitor and crosses where the fast loop's transconductance (gm_fast x A_x x 1.28, 0.031 S x 3.3 x 1.28 = 0.13 S from the model bench's block runs at tt and 10 mA) meets 300 pF, near 70 MHz. The buffer's own loop runs at a gain of 1.5 and must be faster still, and its divider capacitor (57 fF) lifts the gain above 20 MHz for the rejection at 10 MHz. The slow loop's error amplifier is a two-stage Miller design with 1.27 pF and a 29 kOhm zero resistor, with about 4 MHz of gain-bandwidth from fb to gs (the model bench's fit at tt and 10 mA: 4330 from vout with its first pole at 580 Hz, through the divider's 0.64), and hands the DC value to the slow section well below the fast loop's crossover. The tracking loop is an integrator on gf against gs with a 10 pF capacitor and about 5 nA of tail current, so it crosses under 10 kHz and never interacts with the others.
 
 | loop | bench | crossover over the corners | least margin |
 |---|---|---|---|
@@ -123,7 +123,7 @@ VOUT during a 1 us supply ramp with resistive loads, and a 0.1 to 10 mA step at 
 
 ## Real-number model
 
-model/ldo_model.sv is a real-number SystemVerilog model with inputs vdd, iload and en and output vout. It writes the regulator's small-signal analysis (Modularizing the LDO to Optimize Performance Based on Application Design Constraints, Section 4.6) as state equations at a fixed 10 ps step: the error amplifier from vout to gs with its supply path, the FVF from vsns, vdd and vb to x, the buffer from x to gf with its supply path, the tracking OTA as an integrator on gf against gs with its own pole, the vb replica following vsns, each pass section's gm and gds at its operating point with a square law for large signals and a triode knee for dropout, the current that vsns draws, the output capacitor with the drain junctions returned to vdd, the soft start and the enable.
+model/ldo_model.sv is a real-number SystemVerilog model with inputs vdd, iload and en and output vout. It writes the regulator's small-signal analysis (Modularizing the LDO to Optimize Performance Based on Application Design Constraints, Section 4.6) as state equations at a fixed 10 ps step: the error amplifier from vout to gs with its supply path, the FVF from vsns, vdd and vb to x, the buffer from x to gf with its supply path, the tracking OTA as an integrator on gf against gs with its own pole, the vb replica following vsns, each pass section's gm and gds at its operating point with a square law for large signals (its gate capacitance enters through the error amplifier's and the buffer's transfers, which are measured with the real gates as their load) and a triode knee for dropout, the current that vsns draws, the output capacitor with the drain junctions returned to vdd, the soft start and the enable.
 
 Its parameters come from one command bench (`model` in signoff/letsplit.toml, model/bench.py) at each corner and load. The bench runs the regulator's operating point and .ac, then the block runs of model/blocks.sp. Each block is measured inside a whole regulator whose vout and vb sit on 1 F, so every loop is closed for DC at the regulator's own operating point while one input at a time gets the AC stimulus. Each transfer is fitted with real poles and zeros under 320 MHz (model/fit.py) and written to params.svh. The model then runs 14 supply tones from 10 kHz to 10 MHz for 100 us after settling (model/tb_tones.sv, compiled by Verilator, because Icarus takes minutes over this record), and model/tones.py reads the rejection at each tone. The bench prints model.psr_db (the worst tone from 10 kHz to 10 MHz), model.psr_1mhz_error_db against the transistors' .ac, and the errors at 30 kHz, 100 kHz and 10 MHz, whose worst the project's row model_error holds to 3 dB.
 
