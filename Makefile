@@ -1,5 +1,5 @@
 CONFIG := signoff/letsplit.toml
-TYPICAL := dc psr loop buffer_loop tracking_loop loadstep startup bias_start supply
+TYPICAL := dc psr loop buffer_loop tracking_loop loadstep step_settle startup bias_start supply release
 
 .PHONY: sim test unit netlists layout op split crossings plots model-check spectra
 
@@ -50,9 +50,11 @@ spectra:
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 3 --out build/spectra_params
 	python3 scripts/spectra.py
 
-# operating points with the currents that the netlist comments quote; device probes need the schematic
+# operating points with the currents that the netlist comments quote, and the pass sections' currents after a load
+# release; device probes need the schematic, so these benches stay out of signoff run
 op:
 	mkdir -p build
 	cp $(CONFIG) build/op.toml
 	printf '\n[[bench]]\nname = "operating_point"\ndeck = "benches/operating_point.sp"\n' >> build/op.toml
-	signoff sim build/op.toml operating_point --schematic --samples 0
+	printf '\n[[bench]]\nname = "release_probe"\ndeck = "benches/release_probe.sp"\n' >> build/op.toml
+	signoff sim build/op.toml operating_point release_probe --schematic --samples 0

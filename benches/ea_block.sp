@@ -14,7 +14,7 @@ vtarget target 0 0.9
 bservo servo 0 v = 0.9 + v(target) - v(gsa)
 vacin servo fbsrca dc 0 ac 1
 rfba fbsrca fba 46k
-xeaa vdda 0 vrefa fba gsa iba vdda 0 ldo_ea
+xeaa vdda 0 vrefa fba gsa 0 iba vdda 0 ldo_ea
 
 * unity feedback loop, broken at lbreak
 vsupb vddb 0 {vdd}
@@ -28,7 +28,7 @@ lbreak gsb loopb 1e9
 cbreak loopb injectb 1
 vinjectb injectb 0 dc 0 ac 1
 rrefb loopb vrefb 10k
-xeab vddb 0 vrefb fbb gsb ibb vddb 0 ldo_ea
+xeab vddb 0 vrefb fbb gsb 0 ibb vddb 0 ldo_ea
 
 * slew in unity feedback
 * the 0.3 V step is centered on 0.9 V to keep the pair near its working common mode
@@ -40,7 +40,7 @@ iibc vddc ibc 5u
 vstep fbsrcc 0 pulse(0.75 1.05 1u 1n 1n 2u 4u)
 rfbc fbsrcc fbc 46k
 rrefc gsc vrefc 10k
-xeac vddc 0 vrefc fbc gsc ibc vddc 0 ldo_ea
+xeac vddc 0 vrefc fbc gsc 0 ibc vddc 0 ldo_ea
 
 * disabled
 * ib is left open because the bias block stops its output with EN low
@@ -52,7 +52,7 @@ vrefd refd 0 0.9
 rrefd refd vrefd 10k
 vfbd fbsrcd 0 0.9
 rfbd fbsrcd fbd 46k
-xead vddd 0 vrefd fbd gsd ibd 0 vddd ldo_ea
+xead vddd 0 vrefd fbd gsd 0 ibd 0 vddd ldo_ea
 
 .control
 op

@@ -40,5 +40,22 @@ let gf_heavy = v(xheavy.gf)
 let gs_heavy = v(xheavy.xloops.gs)
 print cg_light_ua cg_heavy_ua cg_gm_heavy_ms cg_gds_light_ms sink_ua injector_ua injector_gm_ms
 print buffer_tail_ua buffer_output_ua speed_reference_ua
-print fast_share_pct fast_share_light_pct fast_gds_heavy_ms x_light x_heavy gf_light gs_light gf_heavy gs_heavy
+let xb_light = v(xlight.xloops.xb)
+let xb_heavy = v(xheavy.xloops.xb)
+print fast_share_pct fast_share_light_pct fast_gds_heavy_ms x_light x_heavy xb_light xb_heavy gf_light gs_light gf_heavy gs_heavy
+
+* saturation margin, |vds| - vdsat, of the buffer's input pairs and the fast section
+* a pair in triode still conducts, so buffer_range alone does not show it
+let m1_light_mv = 1000 * (abs(@m.xlight.xloops.xcore.xbuffer.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xlight.xloops.xcore.xbuffer.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m2_light_mv = 1000 * (abs(@m.xlight.xloops.xcore.xbuffer.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xlight.xloops.xcore.xbuffer.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m3_light_mv = 1000 * (abs(@m.xlight.xloops.xcore.xbuffer.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlight.xloops.xcore.xbuffer.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m4_light_mv = 1000 * (abs(@m.xlight.xloops.xcore.xbuffer.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlight.xloops.xcore.xbuffer.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let fast_light_mv = 1000 * (abs(@m.xlight.xloops.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlight.xloops.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[vdsat]))
+print m1_light_mv m2_light_mv m3_light_mv m4_light_mv fast_light_mv
+let m1_heavy_mv = 1000 * (abs(@m.xheavy.xloops.xcore.xbuffer.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xheavy.xloops.xcore.xbuffer.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m2_heavy_mv = 1000 * (abs(@m.xheavy.xloops.xcore.xbuffer.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xheavy.xloops.xcore.xbuffer.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m3_heavy_mv = 1000 * (abs(@m.xheavy.xloops.xcore.xbuffer.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xheavy.xloops.xcore.xbuffer.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m4_heavy_mv = 1000 * (abs(@m.xheavy.xloops.xcore.xbuffer.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xheavy.xloops.xcore.xbuffer.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let fast_heavy_mv = 1000 * (abs(@m.xheavy.xloops.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xheavy.xloops.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[vdsat]))
+print m1_heavy_mv m2_heavy_mv m3_heavy_mv m4_heavy_mv fast_heavy_mv
 .endc

@@ -52,6 +52,15 @@ if step_error_pct < 2
   print step_undershoot_mv
 end
 
+* ramped regulator before its step
+set settle_node = vout1
+set settle_from = 10u
+set settle_to = 11u
+.endc
+
+.include measure_settle.inc
+
+.control
 * first 30 us of the ramp for the datasheet, on a 10 ns grid to keep the file small
 set ramp_plot = $curplot
 setplot new

@@ -9,11 +9,11 @@
 * the regulator with the buffer loop (gf to gfs) and the tracking loop (vb to vbg) brought out
 .subckt ldo_loops vdd vss vref en vout vsns gf gfs vb vbg
 xbias vdd vss en enp enn ib_ea ib_buf ib_fvf ib_psr ldo_bias
-xea vdd vss vref fb gs ib_ea enp enn ldo_ea
+xea vdd vss vref fb gs gf ib_ea enp enn ldo_ea
 xslow vdd gs vout ldo_pass_slow
-xcore vdd vss vsns vout x gf gfs vbg vr ib_buf ib_fvf ib_psr enp enn ldo_core
-xtrack vdd vss gf gs vr vb ib_fvf enp enn ldo_track
-xdivider vsns fb vss ldo_divider
+xcore vdd vss vsns vout x gf gfs vbg vr xb gpsr ib_buf ib_fvf ib_psr enp enn ldo_core
+xtrack vdd vss x xref gs xb vr vb ib_fvf ib_psr gpsr enp enn ldo_track
+xdivider vsns fb xref vss ldo_divider
 xcout vout vss ldo_cout
 
 * estimated wire loads between blocks
@@ -21,6 +21,9 @@ cw_gs gs vss 60f
 cw_fb fb vss 10f
 cw_vsns vsns vss 20f
 cw_vr vr vss 10f
+cw_xb xb vss 10f
+cw_gpsr gpsr vss 10f
+cw_xref xref vss 10f
 cw_enp enp vss 20f
 cw_enn enn vss 20f
 cw_ib_ea ib_ea vss 10f

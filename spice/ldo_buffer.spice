@@ -29,8 +29,8 @@ XM17 up nmirror vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.
 XM18 gf up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=3 ad=5.22 as=5.22 pd=37.7 ps=37.7 $ 3 x XM12, about 105 uA at tt; drives gf directly, so it stays saturated up to gf = vdd - 0.45 V
 XM20 gf down vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 $ 3 x XM15, L = 0.5 for output resistance
 
-* tap current lowers x by I_tap R_F for the same gate
-XMTAP gfb ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 uA from 5 uA through XM7
+* tap current lifts gf by I_tap R_F over 1.5 xb
+XMTAP gfb ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.5 uA from 5 uA through XM7: 50 mV of the split offset
 
 * gain of 1.5, so x stays below vsns when gf nears vdd - 0.4 V at ff 85 C
 XRF gfs gfb vss sky130_fd_pr__res_high_po w=0.35 l=106 $ 100 kOhm

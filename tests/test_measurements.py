@@ -13,6 +13,7 @@ BENCHES = os.path.normpath(os.path.join(HERE, "..", "benches"))
 
 PSR_FIGURES = ("psr_db", "psr_1mhz_db", "psr_hf_db")
 DROOP_FIGURES = ("undershoot_mv", "settle_error_mv")
+SETTLE_FIGURES = ("settle_pp_mv", "overshoot_mv", "settle_error_mv")
 DB_TOLERANCE = 0.1
 MV_TOLERANCE = 1.0
 
@@ -36,6 +37,51 @@ DROOP_PLANTS = {
     "sign swapped": [("(vout_before - vout_min)", "(vout_min - vout_before)")],
     "overshoot side": [("min v(vout)", "max v(vout)")],
     "reference after the step": [("$droop_from - 10n", "$droop_to")],
+}
+SETTLE_PLANTS = {
+    "spread doubled": [("(settle_top - settle_bottom) * 1000", "(settle_top - settle_bottom) * 2000")],
+    "overshoot sign swapped": [
+        ("(larger(settle_peak, settle_end) - settle_reference)", "(settle_reference - larger(settle_peak, settle_end))"),
+    ],
+    "peak on the undershoot side": [("settle_peak max", "settle_peak min")],
+    "error sign swapped": [
+        ("larger(settle_top - settle_reference, settle_reference - settle_bottom)",
+         "larger(settle_reference - settle_top, settle_bottom - settle_reference)"),
+    ],
+    "error above the reference only": [
+        ("larger(settle_top - settle_reference, settle_reference - settle_bottom)", "(settle_top - settle_reference)"),
+    ],
+    "error below the reference only": [
+        ("larger(settle_top - settle_reference, settle_reference - settle_bottom)", "(settle_reference - settle_bottom)"),
+    ],
+    "reference at the window start": [("$settle_edge - 10n", "$settle_from")],
+    "window from the edge": [
+        ("settle_high max v($settle_node) from=$settle_from", "settle_high max v($settle_node) from=$settle_edge"),
+        ("settle_low min v($settle_node) from=$settle_from", "settle_low min v($settle_node) from=$settle_edge"),
+    ],
+    "window ends swapped": [
+        ("settle_high max v($settle_node) from=$settle_from to=$settle_to",
+         "settle_high max v($settle_node) from=$settle_to to=$settle_from"),
+        ("settle_low min v($settle_node) from=$settle_from to=$settle_to",
+         "settle_low min v($settle_node) from=$settle_to to=$settle_from"),
+    ],
+}
+SETTLE_UNFOLDED = [
+    ("larger(settle_high, larger(settle_start, settle_end))", "settle_high"),
+    ("smaller(settle_low, smaller(settle_start, settle_end))", "settle_low"),
+]
+SETTLE_CLEAR = ("unlet settle_window settle_start settle_end settle_high settle_low settle_top settle_bottom settle_pp_mv\n", "")
+# the step case read against its edge from 5 us on, where the largest error lies below the reference
+SETTLE_STEP_EDGE = [("set settle_from = 11u", "set settle_edge = 1u\nset settle_from = 6u")]
+SETTLE_BROKEN_INPUTS = {
+    "window start missing": ("settle_release_rlc.sp", [("set settle_from = 6u\n", "")]),
+    "window end garbled": ("settle_release_rlc.sp", [("set settle_to = 31u", "set settle_to = 3lu")]),
+    "window reversed": (
+        "settle_release_rlc.sp", [("set settle_from = 6u", "set settle_from = 31u"), ("set settle_to = 31u", "set settle_to = 6u")],
+    ),
+    "node misspelt": ("settle_release_rlc.sp", [("set settle_node = vout", "set settle_node = vuot")]),
+    "transient short of the window": ("settle_release_rlc.sp", [(".tran 1n 31u", ".tran 1n 20u")]),
+    "window past the step case": ("settle_window_rlc.sp", [("set settle_to = 12u", "set settle_to = 13u")]),
 }
 
 
@@ -61,7 +107,10 @@ def deck_settings(path):
                     settings[name.lower()] = spice_number(value)
             elif words.lower().startswith("set "):
                 name, _, value = words[4:].partition("=")
-                settings[name.strip().lower()] = spice_number(value)
+                try:
+                    settings[name.strip().lower()] = spice_number(value)
+                except ValueError:
+                    settings[name.strip().lower()] = value.strip()
     return settings
 
 
@@ -126,7 +175,7 @@ def lowpass(settings):
     return lambda frequency: 1 / (1 + 2j * math.pi * frequency * settings["rseries"] * settings["cshunt"])
 
 
-def droop_expected(settings):
+def rlc_vout(settings):
     """VOUT of a source feeding a capacitor through r and l, with a current ramp drawn from VOUT.
 
     The ramp response of Z(s) = (r + sl) / (1 + src + s^2lc) is r t + (l - r^2 c) + sum of residues
@@ -147,11 +196,33 @@ def droop_expected(settings):
     def vout(time):
         return settings["vsource"] - r * settings["ibefore"] - slope * (ramp(time - step) - ramp(time - step - edge))
 
+    return vout
+
+
+def sampled(function, start, stop, spacing):
+    count = int(round((stop - start) / spacing))
+    return [function(start + (stop - start) * index / count) for index in range(count + 1)]
+
+
+def droop_expected(settings):
+    vout = rlc_vout(settings)
     start, stop = settings["droop_from"], settings["droop_to"]
     before = vout(start - 10e-9)
-    count = int(round((stop - start) / 50e-12))
-    lowest = min(vout(start + (stop - start) * index / count) for index in range(count + 1))
+    lowest = min(sampled(vout, start, stop, 50e-12))
     return {"undershoot_mv": (before - lowest) * 1000, "settle_error_mv": (vout(stop) - before) * 1000}
+
+
+def settle_expected(settings):
+    """Spread over the window and, with an edge, the peak and the largest error against the value 10 ns before it."""
+    vout = rlc_vout(settings)
+    window = sampled(vout, settings["settle_from"], settings["settle_to"], 1e-9)
+    expected = {"settle_pp_mv": (max(window) - min(window)) * 1000}
+    if "settle_edge" in settings:
+        before = vout(settings["settle_edge"] - 10e-9)
+        peak = max(sampled(vout, settings["settle_edge"], settings["settle_to"], 1e-9))
+        expected["overshoot_mv"] = (peak - before) * 1000
+        expected["settle_error_mv"] = max(max(window) - before, before - min(window)) * 1000
+    return expected
 
 
 class Measurements(unittest.TestCase):
@@ -168,7 +239,11 @@ class Measurements(unittest.TestCase):
             include_copy = os.path.join(folder, include)
             with open(include_copy, "w") as stream:
                 stream.write(patched(measurement, include_patch))
-            deck = patched(deck, [(f".include ../../benches/{include}", f".include {include_copy}"), *deck_patch])
+            deck = patched(deck, deck_patch)
+            reference = f".include ../../benches/{include}"
+            if reference not in deck:
+                raise AssertionError(f"{case} does not include {include}")
+            deck = deck.replace(reference, f".include {include_copy}")
             with open(os.path.join(folder, case), "w") as stream:
                 stream.write(deck)
             # the settings signoff runs the benches with
@@ -183,6 +258,15 @@ class Measurements(unittest.TestCase):
 
     def droop_expected(self):
         return droop_expected(deck_settings(os.path.join(CASES, "droop_rlc.sp")))
+
+    def settle_cases(self):
+        """Each case with its deck patch and known figures: the release, the step read over a window only, and the step
+        read against its edge as well."""
+        release = deck_settings(os.path.join(CASES, "settle_release_rlc.sp"))
+        window = deck_settings(os.path.join(CASES, "settle_window_rlc.sp"))
+        yield "settle_release_rlc.sp", [], settle_expected(release)
+        yield "settle_window_rlc.sp", [], settle_expected(window)
+        yield "settle_window_rlc.sp", SETTLE_STEP_EDGE, settle_expected({**window, "settle_edge": 1e-6, "settle_from": 6e-6})
 
     def test_psr_matches_analytic(self):
         for case, expected in self.psr_cases():
@@ -227,6 +311,69 @@ class Measurements(unittest.TestCase):
             with self.subTest(plant=plant):
                 found = figures(self.run_case("droop_rlc.sp", "measure_droop.inc", patch), DROOP_FIGURES)
                 self.assertTrue(misses(found, expected, MV_TOLERANCE), f"{plant} passed the comparison")
+
+    def test_settle_matches_analytic(self):
+        for case, deck_patch, expected in self.settle_cases():
+            with self.subTest(case=case, edge=bool(deck_patch)):
+                found = figures(self.run_case(case, "measure_settle.inc", deck_patch=deck_patch), tuple(expected))
+                self.assertEqual(misses(found, expected, MV_TOLERANCE), [])
+
+    def test_settle_analytic_is_clear_of_its_faults(self):
+        for case, deck_patch, expected in self.settle_cases():
+            for name, value in expected.items():
+                with self.subTest(case=case, edge=bool(deck_patch), figure=name):
+                    self.assertGreater(value, 10 * MV_TOLERANCE)
+                    others = [other for key, other in expected.items() if key != name]
+                    self.assertTrue(all(abs(value - other) > 3 * MV_TOLERANCE for other in others))
+
+    def test_settle_without_edge_prints_the_spread_only(self):
+        output = self.run_case("settle_window_rlc.sp", "measure_settle.inc")
+        figures(output, ("settle_pp_mv",))
+        self.assertNotRegex(output, r"(?m)^\s*(overshoot_mv|settle_error_mv)\s*=")
+
+    def test_settle_planted_errors_are_rejected(self):
+        for plant, patch in SETTLE_PLANTS.items():
+            rejected = []
+            for case, deck_patch, expected in self.settle_cases():
+                output = self.run_case(case, "measure_settle.inc", patch, deck_patch)
+                try:
+                    rejected.extend(misses(figures(output, tuple(expected)), expected, MV_TOLERANCE))
+                except MeasurementError as error:
+                    rejected.append(str(error))
+            with self.subTest(plant=plant):
+                self.assertTrue(rejected, f"{plant} passed the comparison")
+
+    def test_settle_broken_input_fails_the_parse(self):
+        for broken, (case, deck_patch) in SETTLE_BROKEN_INPUTS.items():
+            with self.subTest(broken=broken):
+                output = self.run_case(case, "measure_settle.inc", deck_patch=deck_patch)
+                with self.assertRaises(MeasurementError):
+                    figures(output, ("settle_pp_mv",))
+                self.assertNotRegex(output, r"(?m)^\s*settle_pp_mv\s*=")
+
+    def test_only_the_folded_ends_fail_a_short_run(self):
+        short = [(".tran 1n 31u", ".tran 1n 20u")]
+        output = self.run_case("settle_release_rlc.sp", "measure_settle.inc", SETTLE_UNFOLDED, short)
+        self.assertRegex(output, r"(?m)^\s*settle_pp_mv\s*=")
+
+    def test_release_edge_missing_or_late_fails_the_parse(self):
+        for deck_patch in ([("set settle_edge = 1u\n", "")], [("set settle_edge = 1u", "set settle_edge = 7u")]):
+            with self.subTest(deck_patch=deck_patch):
+                output = self.run_case("settle_release_rlc.sp", "measure_settle.inc", deck_patch=deck_patch)
+                with self.assertRaises(MeasurementError):
+                    figures(output, SETTLE_FIGURES)
+                self.assertNotRegex(output, r"(?m)^\s*(overshoot_mv|settle_error_mv)\s*=")
+
+    def test_settle_rerun_keeps_no_stale_figure(self):
+        """A second reading whose window lies past the transient prints nothing, rather than the first reading again."""
+        rerun = [("\n.end\n", "\n.control\nset settle_from = 40u\nset settle_to = 41u\n.endc\n\n"
+                                ".include ../../benches/measure_settle.inc\n\n.end\n")]
+        output = self.run_case("settle_release_rlc.sp", "measure_settle.inc", deck_patch=rerun)
+        self.assertEqual(len(re.findall(r"(?m)^\s*settle_pp_mv\s*=", output)), 1)
+        with self.assertRaises(MeasurementError):
+            figures(output, ("settle_pp_mv",))
+        stale = self.run_case("settle_release_rlc.sp", "measure_settle.inc", [SETTLE_CLEAR], rerun)
+        self.assertEqual(len(re.findall(r"(?m)^\s*settle_pp_mv\s*=", stale)), 2)
 
     def test_failed_psr_measure_fails_the_parse(self):
         output = self.run_case("psr_shelf.sp", "measure_psr.inc", deck_patch=[("ac dec 40 1k 1g", "ac dec 40 1k 5meg")])

@@ -1,0 +1,26 @@
+* ldo load release with the drain current of each pass section, schematic only
+.control
+* saved ahead of the run in release.sp
+save @m.xdut.xloops.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xloops.xslow.xm1.msky130_fd_pr__pfet_01v8[id]
+.endc
+
+.include release.sp
+
+.control
+* drain currents, in mA
+let fast_ma = @m.xdut.xloops.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[id] * 1000
+let slow_ma = @m.xdut.xloops.xslow.xm1.msky130_fd_pr__pfet_01v8[id] * 1000
+
+meas tran fast_ma_before find fast_ma at=0.99u
+meas tran slow_ma_before find slow_ma at=0.99u
+meas tran fast_ma_100n find fast_ma at=1.1u
+meas tran slow_ma_100n find slow_ma at=1.1u
+meas tran fast_ma_1u find fast_ma at=2u
+meas tran slow_ma_1u find slow_ma at=2u
+meas tran fast_ma_3u find fast_ma at=4u
+meas tran slow_ma_3u find slow_ma at=4u
+meas tran fast_ma_10u find fast_ma at=11u
+meas tran slow_ma_10u find slow_ma at=11u
+meas tran fast_ma_30u find fast_ma at=31u
+meas tran slow_ma_30u find slow_ma at=31u
+.endc
