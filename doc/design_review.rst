@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Each line below is a failing case that the review or a later reading of the plan showed, with its severity, the fix in this design and the bench or run that covers it. Rows 1 to 13 are the first review, rows 14 and 15 the second, and rows 16 to 19 were found while the first cut was simulated. Rows C1 to C9 are the review of the first cut. Rows 20 to 27 are the review of the re-centred fast path, made on its proposal before it was simulated. Row 28 was found in its start-up waveforms, row 29 in the crossings run and row 30 on the extracted core.
+The plan was reviewed before any circuit was designed. Each line below is a failing case that the review or a later reading of the plan showed, with its severity, the fix in this design and the bench or run that covers it. Rows 1 to 13 are the first review, rows 14 and 15 the second, and rows 16 to 19 were found while the first cut was simulated. Rows C1 to C9 are the review of the first cut. Rows 20 to 27 are the review of the re-centred fast path, made on its proposal before it was simulated. Row 28 was found in its start-up waveforms, row 29 in the crossings run and row 30 on the extracted core. Rows D1 to D11 are the review of the regulator with its core and model, which put it through a load release and read each pass section's current after every transient. Rows E1 to E10 are the review of the coupled fast path, made on its proposal before it was simulated.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,108 @@ The plan was reviewed before any circuit was designed. Each line below is a fail
      - serious
      - The injection is sized at the gate instead. The psr bench prints both: the buffer input x follows the supply at -0.26 to -1.99 dB at 1 MHz, and the gate at 1.15 to 1.19 of it at 0.1 mA and 1.24 to 1.28 at 10 mA (signoff run with ldo_core extracted). The buffer needs its gain so that x stays under vsns at the light-load gate of ff 85 C, so the specification's 0 dB at the buffer input is not met, on purpose.
      - psr, x_1mhz_db and gate_1mhz of the psr bench
+   * - D1
+     - A 10 to 0.1 mA release in 5 ns latched VOUT at the supply (tt 1.797 V from 20 to 300 us), because the EA railed and the FVF alone had a net positive dc path: vb hung from vsns through the replica and the injector's dc current fell as vsns rose.
+     - serious
+     - The fast path is coupled: x reaches the buffer input xb through XCC (1.8 pF) and xb takes its dc from 0.8 of gs, so the FVF has no dc path to gf. The release no longer latches (settle_error_mv 0.09 to 0.17 mV from 5 to 30 us, schematic).
+     - release_settle, release_overshoot
+   * - D2
+     - After a 0.1 to 10 mA step the fast section fell back to 65 to 320 uA for about 1 ms, because vb moved only with the tracking integrator, and the slow loop alone rang near 15 MHz.
+     - serious
+     - The split is the static relation gf = 1.2 gs + 50 mV, so the fast section returns to its share with the coupling corner. After the step at ff_hot VOUT is within 0.12 mV peak-to-peak from 2 us on (schematic).
+     - step_settle, step_after_startup, startup_settle_box
+   * - D3
+     - The slow section carries 5.5 mA on a release and its 1500 um gate needs about 50 ns to rise.
+     - serious
+     - A release pull-up (XMPU, nfet_01v8_lvt 20/0.15 um from vdd, gate gf, source gs) lifts gs when the fast loop lifts gf, and a clamp on gs keeps the EA off its rail. The overshoot is 125 to 171 mV (schematic), and wider pull-ups are recorded in doc/failures.rst.
+     - release_overshoot (open)
+   * - D4
+     - At ff 85 C, 1.7 V and 10 mA the buffer's PMOS pair was out of saturation, and buffer_range counted a pair in triode as conducting.
+     - serious
+     - operating_point prints Vds - Vdsat of the buffer's input pairs and of the fast section. At that crossing XM3 now has 7.8 mV, XM4 50 mV and the fast section 59 mV (schematic), because xb sits at 0.8 of gs.
+     - psr_box, operating_point bench
+   * - D5
+     - The core bench held vbg at 0.9 V at every corner, so VOUT sat at 1.20 to 1.56 V and the buffer's bandwidth was read away from its operating point.
+     - serious
+     - benches/core.sp guards VOUT within 70 mV of 1.4 V and sets its operating point at each corner.
+     - core:buffer_bandwidth
+   * - D6
+     - Margin and undershoot were rows at the four corners only.
+     - serious
+     - phase_margin_box and undershoot_box run both supply and both temperature ends at every corner.
+     - phase_margin_box, undershoot_box
+   * - D7
+     - The supply current rose to 581 uA at 0.1 mA and 1.95 V at tt, and no document gave it.
+     - minor
+     - The datasheet gives the supply current at both loads over the supply at every corner. The load-scaled bias stays later work.
+     - datasheet, dc bench
+   * - D8
+     - With EN low the supply current is 9.9 uA at ff_hot, mostly the fast section's leakage.
+     - minor
+     - The datasheet gives it at every corner; the limit holds at tt.
+     - shutdown, supply bench
+   * - D9
+     - Output noise had no figure, and the soft start's 200 kOhm added 46.5 of 242 uVrms.
+     - minor
+     - benches/noise.sp prints the integrated noise from 10 Hz to 10 MHz and the density at 1 kHz and 1 MHz at every corner. XSSW shorts the soft-start resistor 3 to 6 us after EN rises.
+     - noise bench (no row), startup_box
+   * - D10
+     - Netlist comments contradicted the operating point (XMOT, XMTT, XMPSW).
+     - minor
+     - The comments follow the operating_point bench.
+     - operating_point bench
+   * - D11
+     - Column-logic spikes (2 mA for 10 ns every 100 ns on 0.1 mA) were seen only on the model.
+     - minor
+     - Not built. The spike curve on the transistors is listed open.
+     - column_spikes_transistors (open)
+   * - E1
+     - At ff 85 C, 1.95 V and 0.1 mA a clamp at 15 uA would trip at steady state, since the slow section carries only 6 to 10 uA there, and VOUT would run to the supply.
+     - serious
+     - The clamp acts at about 2 uA, and the split divider gives the slow section 48 uA at ff_hot and 0.1 mA. Seen on the first schematic with a 5 uA trip and a 0.7 ratio, where VOUT sat at 1.686 V (operating points).
+     - psr, dc
+   * - E2
+     - The clamp's own loop (replica, inverter, nmos sink) has three high-impedance nodes and no compensation.
+     - serious
+     - The inverter and sink were not built. The replica's drain drives a pfet that lifts out1, so XM7 brings gs down through the EA's own Miller loop. No ringing after the release at any corner (release bench, schematic); its margin was not measured with Tian's method.
+     - release_settle
+   * - E3
+     - A release leaves about 53 pC of excess charge and 178 mV of overshoot with a 10 ns turn-off.
+     - serious
+     - Confirmed: 125 to 171 mV with the 20 um pull-up, 112 to 138 mV at 120 um, which cost 3.3 degrees at ss_cold (doc/failures.rst).
+     - release_overshoot (open)
+   * - E4
+     - Cc in series with the buffer input loads x with about 95 fF, which would take the margin at ss_cold under 45 degrees.
+     - serious
+     - The bottom plate is on xb, and the margin is 52.4 degrees at ss_cold and 10 mA on the schematic; the extracted core carries the real loads.
+     - phase_margin with ldo_core extracted
+   * - E5
+     - With EN low xb sits at vdd and x at 0 V, so the coupling capacitor starts at -1.2 V and the fast section is off for 5 to 7 us after enable.
+     - serious
+     - XMTPLOW holds xb at vss with EN low, and a transmission gate opens the top of the split divider.
+     - startup (re-enable case), startup_box
+   * - E6
+     - Centring x at 0.6 V adds 11 to 15 uA of current in R_x, which takes iq near the limit.
+     - minor
+     - x is centred at 0.7 V for the step's downward swing, and the trim tail is cut from 16 to 12 uA. iq is 416.7 uA at tt (schematic).
+     - iq
+   * - E7
+     - The 3 MOhm gs divider draws 0.6 uA with EN low.
+     - minor
+     - The divider is opened at its top and foot with EN low; 0.04 uA at tt.
+     - shutdown
+   * - E8
+     - With XMREP hung from vsns vb carries VOUT's ripple below 81 kHz, so the plan's 40 dB aim for vb does not hold as written.
+     - minor
+     - Accepted. The common gate sees vsns - vb, which is what sets the FVF. The psr bench prints vb_db.
+     - psr
+   * - E9
+     - The divider's Thevenin resistance adds to the coupling resistor, so the corner is lower than stated.
+     - minor
+     - The coupling resistor is the divider itself (250 kOhm over 1 MOhm, 200 kOhm at xb), so the corner is about 430 kHz.
+     - psr, step_settle
+   * - E10
+     - An nfet_01v8 switch across the soft-start resistor barely conducts at 0.9 V at ss -40 C, and an RC delay misses a short EN pulse.
+     - minor
+     - The switch is an nfet_01v8_lvt, and its delay node is reset by EN low.
+     - startup_box, noise bench

@@ -20,7 +20,7 @@ XR4 r3 vss vss sky130_fd_pr__res_high_po w=1.41 l=26
 XMA ib_ea pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ copy of XMP2, long L holds 10 % over the output range
 XMB ib_buf pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ copy of XMV, so the buffer's speed holds over corners
 XMC ib_fvf pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ copy of XMV, sets the common-gate sink
-XMD ib_psr ng vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XM1
+XMD ib_psr ng vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=6 ad=0.44 as=0.44 pd=3.88 ps=3.88 $ half of XM1: 2.5 uA lifts the injector gate, which saves its dc current
 
 * speed reference: the gate-source drop of XMV1 over XRV
 * threshold and resistor both rise at ss and fall at ff, so the current moves less than the beta multiplier's

@@ -6,10 +6,10 @@ XR3 t2 t3 vss sky130_fd_pr__res_high_po w=0.35 l=29.5
 XR4 t3 t4 vss sky130_fd_pr__res_high_po w=0.35 l=29.5
 XR5 t4 fb vss sky130_fd_pr__res_high_po w=0.35 l=29.5
 * bottom string, 9 units
-* xref, 7 units up at 0.7 V, is where the trim holds x
-XR6 fb b1 vss sky130_fd_pr__res_high_po w=0.35 l=29.5 $ equal units, so heads and corners cancel in the ratio
-XR7 b1 xref vss sky130_fd_pr__res_high_po w=0.35 l=29.5
-XR8 xref b3 vss sky130_fd_pr__res_high_po w=0.35 l=29.5
+* xref, 8 units up at 0.8 V, is where the trim holds x: 0.6 V of room for the step's downward swing
+XR6 fb xref vss sky130_fd_pr__res_high_po w=0.35 l=29.5 $ equal units, so heads and corners cancel in the ratio
+XR7 xref b2 vss sky130_fd_pr__res_high_po w=0.35 l=29.5
+XR8 b2 b3 vss sky130_fd_pr__res_high_po w=0.35 l=29.5
 XR9 b3 b4 vss sky130_fd_pr__res_high_po w=0.35 l=29.5
 XR10 b4 b5 vss sky130_fd_pr__res_high_po w=0.35 l=29.5
 XR11 b5 b6 vss sky130_fd_pr__res_high_po w=0.35 l=29.5

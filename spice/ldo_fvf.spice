@@ -10,7 +10,7 @@ XRX x vss vss sky130_fd_pr__res_high_po w=0.69 l=26.7 $ 13 kOhm sets A_x with gm
 XMSX x ib vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=14 ad=8.12 as=8.12 pd=60.1 ps=60.1 $ 68 uA at tt (60 to 75 over the corners) from the speed reference; the common gate keeps 48 to 78 uA
 
 * supply injection
-XMPR ib_psr ib_psr vsns vsns sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 1/6 of M_PSR at 5 uA, so the drop on R_D is about vdd - vsns
+XMPR ib_psr ib_psr vsns vsns sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 1/6 of M_PSR at 2.5 uA, so the drop on R_D is about vdd - vsns
 XRD vdd psrd vss sky130_fd_pr__res_high_po w=0.69 l=11.2 $ 5.8 kOhm: the injection is R_X over R_D, a ratio of like resistors, set for the least ripple at tt, where gf over-follows vdd and cancels part of the fast section gds
 XMPSW psrs enn psrd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ opens the injection with EN low; a pull-up on the gate would forward-bias the replica's well
 XMPSR x gpsr psrs psrs sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ well on its source, so vdd reaches x only through R_D; gate is XMPR filtered in ldo_track
