@@ -29,6 +29,15 @@ rref3 vrs3 vr3 10k
 ren3 sup en3 1k
 iload3 vo3 0 10m
 
+* disabled, no load
+vsup4 sup vdd4 0
+rsup4 vdd4 vd4 0.2
+xdut4 vd4 0 vr4 en4 vo4 vo4 ldo
+vref4 vrs4 0 0.9
+rref4 vrs4 vr4 10k
+ven4 ens4 0 0
+ren4 ens4 en4 1k
+
 .nodeset v(vo1)=1.4 v(vo2)=1.4 v(vo3)=1.4
 .dc vsup 1.7 1.95 0.025
 
@@ -61,4 +70,16 @@ let vout_max = hi
 let iq_min_ua = vecmin(i(vsup3) - 0.01) * 1e6
 let iq_light_ua = vecmin(i(vsup1) - 0.0001) * 1e6
 print vout_min vout_max vout_span_mv vout_error_pct iq_min_ua iq_light_ua
+
+* supply current less the load at both ends of the sweep, and with EN low, for the datasheet
+let last = length(v(vo1)) - 1
+let iq_light_low_ua = (i(vsup1)[0] - 0.0001) * 1e6
+let iq_light_high_ua = (i(vsup1)[last] - 0.0001) * 1e6
+let iq_mid_low_ua = (i(vsup2)[0] - 0.001) * 1e6
+let iq_mid_high_ua = (i(vsup2)[last] - 0.001) * 1e6
+let iq_heavy_low_ua = (i(vsup3)[0] - 0.01) * 1e6
+let iq_heavy_high_ua = (i(vsup3)[last] - 0.01) * 1e6
+let off_low_ua = i(vsup4)[0] * 1e6
+let off_high_ua = i(vsup4)[last] * 1e6
+print iq_light_low_ua iq_light_high_ua iq_mid_low_ua iq_mid_high_ua iq_heavy_low_ua iq_heavy_high_ua off_low_ua off_high_ua
 .endc
