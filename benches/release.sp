@@ -14,7 +14,8 @@ iload vout 0 pwl(0 10m 1u 10m 1.005u 0.1m)
 .tran 1n 31u
 
 .control
-save v(vout)
+* the load current is saved for the datasheet curve only
+save v(vout) @iload[current]
 run
 set settle_node = vout
 set settle_edge = 1u
@@ -36,4 +37,18 @@ meas tran vout_1u find v(vout) at=2u
 meas tran vout_3u find v(vout) at=4u
 meas tran vout_10u find v(vout) at=11u
 meas tran vout_30u find v(vout) at=31u
+.endc
+
+.control
+* curve for the datasheet, on a 10 ns grid to keep the file small
+set release_plot = $curplot
+setplot new
+let time = vector(3101) * 10n
+setscale time
+let vout = interpolate({$release_plot}.v(vout))
+let iload = interpolate({$release_plot}.@iload[current])
+set wr_singlescale
+set wr_vecnames
+wrdata release.dat vout iload
+setplot $release_plot
 .endc

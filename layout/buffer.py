@@ -10,9 +10,9 @@ from devices import snap  # noqa: E402
 
 # sizes and nets of spice/ldo_buffer.spice: kind, total w, l, nf, drain, gate, source
 MOS = {
-    "XM1": ("nfet_01v8_lvt", 2, 0.5, 1, "up", "x", "ntail"),
+    "XM1": ("nfet_01v8_lvt", 2, 0.5, 1, "up", "xb", "ntail"),
     "XM2": ("nfet_01v8_lvt", 2, 0.5, 1, "pmirror", "gfb", "ntail"),
-    "XM3": ("pfet_01v8_lvt", 30, 0.35, 6, "down", "x", "ptail"),
+    "XM3": ("pfet_01v8_lvt", 30, 0.35, 6, "down", "xb", "ptail"),
     "XM4": ("pfet_01v8_lvt", 30, 0.35, 6, "nmirror", "gfb", "ptail"),
     "XM5": ("nfet_01v8", 26, 1, 4, "ntail", "ib", "vss"),
     "XM6": ("pfet_01v8", 52, 1, 8, "ptail", "pbias", "vdd"),
@@ -27,7 +27,7 @@ MOS = {
     "XM17": ("nfet_01v8_lvt", 8, 0.5, 1, "up", "nmirror", "vss"),
     "XM18": ("pfet_01v8_lvt", 18, 0.35, 3, "gf", "up", "vdd"),
     "XM20": ("nfet_01v8_lvt", 24, 0.5, 4, "gf", "down", "vss"),
-    "XMTAP": ("nfet_01v8", 0.42, 1, 1, "gfb", "ib", "vss"),
+    "XMTAP": ("nfet_01v8", 0.42, 2, 1, "gfb", "ib", "vss"),
     "XMRG": ("nfet_01v8", 4, 0.15, 1, "gfr", "enp", "vss"),
     "XM21": ("pfet_01v8", 8, 0.15, 2, "gf", "enp", "vdd"),
     "XM22": ("pfet_01v8", 1, 0.15, 1, "up", "enp", "vdd"),
@@ -47,7 +47,7 @@ SEGMENT_MAX = 54.0
 
 # cap_mim_m3_1 w, l
 CAP = {
-    "XCF": (5.2, 5.2),
+    "XCF": (5.28, 5.28),
     "XCG": (2.85, 2.85),
 }
 
@@ -64,7 +64,7 @@ WIRE = 0.4
 MET3_SPACE = 0.3
 CAPM_CLEAR = 1.34
 GFS_X = 43.5
-PORTS = ("x", "ib", "enp", "enn")
+PORTS = ("xb", "ib", "enp", "enn")
 TERMINAL_NAMES = {"ib": "ib_buf"}
 
 

@@ -9,14 +9,15 @@ sys.path.insert(0, HERE)
 import devices  # noqa: E402
 import fast  # noqa: E402
 
-PORTS = ["vdd", "vss", "vsns", "vout", "x", "gf", "gfs", "vbg", "vr",
+PORTS = ["vdd", "vss", "vsns", "vout", "x", "gf", "gfs", "vbg", "vr", "xb", "gpsr",
          "ib_buf", "ib_fvf", "ib_psr", "enp", "enn"]
 PORT_LAYERS = ("met1", "met3", "met4")
 
 # reserved regions in ldo_core's um (x1, y1, x2, y2), 5 um clear of the fast section,
 # which spans (-1.88, -6.26) to (36.58, 15.5)
 BUFFER_REGION = (-30.0, -90.0, 45.0, -12.0)
-FVF_REGION = (-200.0, -130.0, -35.0, 20.0)
+FVF_REGION = (-200.0, -11.0, -35.0, 20.0)
+COUPLING_REGION = (-70.0, -45.0, -35.0, -11.0)
 
 
 def load(name):
@@ -80,6 +81,7 @@ def build(path):
     place_fast(layout, top, placed)
     place_part(layout, top, placed, "buffer", BUFFER_REGION)
     place_part(layout, top, placed, "fvf", FVF_REGION)
+    place_part(layout, top, placed, "coupling", COUPLING_REGION)
     label_ports(layout, top, placed)
     devices.write(layout, top, path)
 

@@ -170,7 +170,7 @@ def draw_body(layout):
     nfet_top = max(device["b"].top for device in row.values())
 
     # p-channel row, placed so the x trunk between the common gate and M_PSR lands on the sink's drain band
-    y_p = snap(nfet_top + 2.35)
+    y_p = snap(nfet_top + 2.95)
     trunk_offset = snap(drawn_length("xmrep") + MATCH_GAP + drawn_length("xmcg") + 0.18 + 0.2)
     origin = max(0.0, snap(msx["d"].left + 0.3 - trunk_offset))
 
@@ -204,7 +204,7 @@ def draw_body(layout):
     exit_y = snap((sx_band.bottom + sx_band.top) / 2 - 0.4)
     via(body, sx_band.right - 0.8, exit_y, sx_band.right, exit_y + 0.8, "met2", "met3")
     x_exit = box(body, "met3", sx_band.right - 0.8, exit_y, right, exit_y + 0.8)
-    body.terminal("x", "met3", box(body, "met3", right - 1.0, x_exit.bottom, right, x_exit.top))
+    body.terminal("x", "met3", x_exit)
 
     # ib: gate line under the mirror row, switch drain, port at the left
     gate_line = msx["g"]
@@ -224,18 +224,13 @@ def draw_body(layout):
     via(body, left, vr_y, left + 1.0, vr_y + 0.5, "met1", "met2")
     body.terminal("vr", "met1", db.DBox(left, vr_y, left + 1.0, vr_y + 0.5))
 
-    # vbg and ib_psr lanes under the p-channel row
-    gate = mcg["g"]
-    vbg_y = snap(y_p - 1.15)
-    box(body, "met1", gate.left, vbg_y, gate.left + LANE, gate.top)
-    box(body, "met1", left, vbg_y, gate.left + LANE, vbg_y + LANE)
-    body.terminal("vbg", "met1", box(body, "met1", left, vbg_y - 0.05, left + 1.0, vbg_y + LANE + 0.05))
-    gate, replica_gate = mpsr["g"], mpr["g"]
-    box(body, "met1", gate.right - 0.1, gate.bottom, replica_gate.left + 0.1, gate.top)
-    psr_y = snap(y_p - 1.75)
-    box(body, "met1", gate.left, psr_y, gate.left + LANE, gate.top)
-    box(body, "met1", left, psr_y, gate.left + LANE, psr_y + LANE)
-    body.terminal("ib_psr", "met1", box(body, "met1", left, psr_y - 0.05, left + 1.0, psr_y + LANE + 0.05))
+    # vbg, gpsr and ib_psr lanes under the p-channel row, each from its gate to the left edge
+    for net, gate, lane_y in (("vbg", mcg["g"], y_p - 1.15), ("gpsr", mpsr["g"], y_p - 1.75),
+                              ("ib_psr", mpr["g"], y_p - 2.35)):
+        lane_y = snap(lane_y)
+        box(body, "met1", gate.left, lane_y, gate.left + LANE, gate.top)
+        box(body, "met1", left, lane_y, gate.left + LANE, lane_y + LANE)
+        body.terminal(net, "met1", box(body, "met1", left, lane_y - 0.05, left + 1.0, lane_y + LANE + 0.05))
 
     # vsns: replica and common-gate rail to the left port, over M_PSR to the gate replica
     rail = mrep["s"]
@@ -328,14 +323,11 @@ def draw(layout, region, terminals):
     extent = body.cell.dbbox()
     part = devices.Part(layout, "fvf")
 
-    # right edge on the region's, x level with the buffer's x pad, else vdd level with the fast rail
+    # right edge on the region's, vdd level with the fast rail
     dx = snap(region.right - extent.right)
     own = {net: boxes[0][1] for net, boxes in body.terminals.items()}
-    buffer_x = outside(terminals, "x", "met3", region)
     rails = outside(terminals, "vdd", "met3", region)
-    if buffer_x:
-        dy = buffer_x[0].center().y - own["x"].center().y
-    elif rails:
+    if rails:
         dy = rails[0].center().y - own["vdd"].center().y
     else:
         dy = region.top - 2.0 - extent.top
@@ -347,9 +339,6 @@ def draw(layout, region, terminals):
     # links to other parts, outside the region
     links = devices.Part(layout, "fvf_links")
     edge = region.right
-    if buffer_x:
-        target = buffer_x[0]
-        links.box("met3", own["x"].left, target.bottom, target.right, target.top)
     buffer_enn = outside(terminals, "enn", "met3", region)
     if buffer_enn:
         target, start = buffer_enn[0], own["enn"]

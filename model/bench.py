@@ -12,7 +12,10 @@ NAMES = {30e3: "psr_30khz_error_db", 100e3: "psr_100khz_error_db", 1e6: "psr_1mh
 
 def blocks(workdir):
     text = extract.run_deck(os.path.join(ROOT, "model", "blocks.sp"), workdir)
-    values = extract.printed(text, ["dc_vout", "dc_x", "dc_gs", "dc_vb", "dc_isense", "dc_ifast", "dc_idivider"])
+    values = extract.printed(text, ["dc_vout", "dc_x", "dc_gs", "dc_vb", "dc_xb", "dc_gpsr", "dc_isense", "dc_ifast",
+                                    "dc_idivider"])
+    text = extract.run_deck(os.path.join(ROOT, "model", "clamp.sp"), workdir)
+    values.update(extract.printed(text, ["clamp_gs"]))
     return values
 
 
@@ -33,7 +36,7 @@ def check_parameters(values):
 def check_copies(op):
     """the block runs must sit at the regulator's own operating point, or their transfers describe another circuit"""
     for copy, regulator, tolerance in [("dc_vout", "op_vout", 1e-3), ("dc_x", "op_x", 5e-3), ("dc_gs", "op_gs", 5e-3),
-                                       ("dc_vb", "op_vb", 5e-3)]:
+                                       ("dc_vb", "op_vb", 5e-3), ("dc_xb", "op_xb", 5e-3), ("dc_gpsr", "op_gpsr", 5e-3)]:
         if abs(op[copy] - op[regulator]) > tolerance:
             raise SystemExit(f"block runs at {copy} = {op[copy]:.4f} V, the regulator at {op[regulator]:.4f} V")
 
@@ -74,7 +77,8 @@ def main():
     params, residuals, _, _ = fit.derive(workdir)
     with open(os.path.join(workdir, "fit.log"), "w") as log:
         for name, residual in residuals.items():
-            log.write(f"{name} {params[name]} rms relative error {residual:.4f}\n")
+            note = "trim ota at the end of its range" if math.isnan(residual) else f"rms relative error {residual:.4f}"
+            log.write(f"{name} {params[name]} {note}\n")
     values = fit.model_parameters(params, op, op["dc_idivider"] / op["op_vout"])
     check_parameters(values)
     fit.write_parameters(os.path.join(workdir, "params.svh"), values)

@@ -20,6 +20,9 @@ module tb_model;
   localparam real ILOAD_EDGE = 5e-9;
   localparam real ILOAD_SETTLE = 5e-6;
   localparam real UNDERSHOOT_LIMIT = 120e-3;
+  localparam real RELEASE_SETTLE = 5e-6;
+  localparam real RELEASE_HOLD = 30e-6;
+  localparam real RELEASE_BAND = 28e-3;
 
   real vdd, iload, vout;
   logic en = 1'b0;
@@ -170,8 +173,18 @@ module tb_model;
     report("load step recovery, deviation from VOUT_OP 5 to 10 us after the step", deviation() * 1e3, band * 1e3,
            "mV", $sformatf(" (last outside 2 %% at %.2f us, vout %.4f V at the end)", settled() * 1e6, vout));
 
-    // disable at light load, the slowest discharge
+    // load release, judged against vout before the edge as the transistor bench does
+    vout_before = vout;
+    watch(vout_before, RELEASE_BAND);
     ramp_load(ILOAD_LOW, ILOAD_EDGE);
+    wait_for(RELEASE_SETTLE);
+    restart_extremes();
+    wait_for(RELEASE_HOLD - RELEASE_SETTLE);
+    report("load release 10 to 0.1 mA, deviation from vout before the edge 5 to 30 us after it", deviation() * 1e3,
+           RELEASE_BAND * 1e3, "mV", $sformatf(" (vout %.4f V before, last outside %.0f mV at %.2f us)", vout_before,
+                                              RELEASE_BAND * 1e3, settled() * 1e6));
+
+    // disable at light load, the slowest discharge
     en = 1'b0;
     wait_for(DISCHARGE);
     watch(0.0, OFF_LIMIT);

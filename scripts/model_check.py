@@ -17,6 +17,7 @@ CHECKS = [
     "vout at 0.1 mA before the load step, deviation from VOUT_OP",
     "load step 0.1 to 10 mA, undershoot",
     "load step recovery, deviation from VOUT_OP 5 to 10 us after the step",
+    "load release 10 to 0.1 mA, deviation from vout before the edge 5 to 30 us after it",
     "enable low after discharge, largest vout",
 ]
 

@@ -1,14 +1,16 @@
 .subckt ldo_track vdd vss x xref gs xb vr vb ib ib_psr gpsr enp enn
 
 * split divider
-* xb is 0.8 of gs, so with the buffer's gain of 1.5 and its 50 mV tap offset gf sits 0.2 gs + 50 mV above gs:
+* xt is 0.8 of gs, so with the buffer's gain of 1.5 and its 50 mV tap offset gf sits 0.2 gs + 50 mV above gs:
 * the slow section keeps about 50 uA at light load and ff 85 C, where a smaller share lets the slow loop ring at the hand-over
 XMTPN gs enp dtop vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with XMTPP opens the divider with EN low, when gs sits at vdd
 XMTPP gs enn dtop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes gs near vdd at ff 85 C light load
-XRTP1 dtop xb vss sky130_fd_pr__res_high_po w=0.35 l=269 $ 250 kOhm, upper arm
-XRTP2 xb tapb vss sky130_fd_pr__res_high_po w=0.35 l=1076 $ 1 MOhm, lower arm; 200 kOhm at xb sets the coupling corner with XCC
+XRTP1 dtop xt vss sky130_fd_pr__res_high_po w=0.35 l=269 $ 250 kOhm, upper arm
+XRTP2 xt tapb vss sky130_fd_pr__res_high_po w=0.35 l=1076 $ 1 MOhm, lower arm; with XRISO 250 kOhm at xb sets the coupling corner with XCC
 XMTPOFF tapb enp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ foot switch
-XMTPLOW xb enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ holds xb and the buffer input at vss with EN low, so the coupling capacitor starts empty
+XMTPLOW xt enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ holds xt, xb and the buffer input at vss with EN low, so the coupling capacitor starts empty
+* the arms' poly capacitance stays behind XRISO, because x sees xb through XCC
+XRISO xt xb vss sky130_fd_pr__res_high_po w=0.35 l=54 $ 50 kOhm, about 5 fF on xb instead of 35
 
 * injector gate filter
 * M_PSR's gate is held above 160 kHz, because a replica that follows vsns raises the injection as VOUT falls and collapses a 10 mA step at ff 85 C
@@ -29,20 +31,24 @@ XMTB vdd vt tt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XCT vt ib sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF
 XMTOFF vt enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ clears the integrator
 
-* trim ota, x against xref
+* trim ota, x against the lower of xt and xref
+* at 10 mA x sits at xt, low at the cold corners, which keeps the fvf's gain and the composite margin there in hand;
+* at light load xref keeps x 0.6 V under vsns, so the common gate stays saturated at ff 85 C
 XRTF x xo vss sky130_fd_pr__res_high_po w=0.35 l=215 $ 200 kOhm keeps the pair's gate off x above 5 MHz
+XRTR xt xbo vss sky130_fd_pr__res_high_po w=0.35 l=215 $ matches XRTF
 XMOB1 ob2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ about 250 nA
 XMOB2 ob2 ob2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ long L for mirror accuracy at 250 nA
 XMOBOFF ob2 enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMOT ot ob2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ tail
 XMOF og xo ot vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 8 um^2 each, about 4 mV of offset sigma on x
-XMOS os xref ot vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ matches XMOF
+XMOS os xref ot vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ matches XMOF; with XMOB the side follows the lower gate
+XMOB os xbo ot vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ matches XMOF
 XMOLF og og vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ diode of the x side
 XMOLS os os vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ matches XMOLF
 XMOUF vt og vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ 1/8 of XMOLF; the kit model fails near zero bias at w 0.42, l 20, ss
 XMOUS om os vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ matches XMOUF
 XMOMD om om vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ long L keeps the nA mirror in saturation
-XMOMO vt om vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ sources the xref side into vt
+XMOMO vt om vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ sources the reference side into vt
 
 * estimated wire load
 cw_vb vb vss 5f

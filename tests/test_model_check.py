@@ -37,6 +37,12 @@ class Judge(unittest.TestCase):
         self.assertTrue(any("not a number" in problem for problem in problems))
         self.assertTrue(any("printed 0 times" in problem for problem in problems))
 
+    def test_listed_misses_name_real_checks(self):
+        for key in model_check.listed_misses(model_check.MISSES):
+            label, _, check = key.partition(": ")
+            self.assertIn(label, ("10ma", "0.1ma"), key)
+            self.assertIn(check, model_check.CHECKS, key)
+
     def test_missing_start(self):
         problems, _, _ = model_check.judge("10ma", "", set())
         self.assertTrue(problems)

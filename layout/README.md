@@ -13,17 +13,20 @@ All coordinates are in um on a 5 nm grid, and the database unit is 1 nm.
 
 ## Top cell
 
-core.py places the fast section at the origin and each other part in a region of its own, then labels the ports. A part is the module layout/NAME.py with a function `draw(layout, region, terminals)` that returns a `devices.Part` drawn in ldo_core's coordinates. `terminals` holds the terminals of the parts placed before it, keyed by net name, so the part can run its own wires to them. core.py stops with an error when a part leaves its region. A module that is not written yet leaves its region empty.
+ldo_core is 138.81 x 67.20 um (9328 um^2). core.py places the fast section at the origin and each other part in a region of its own, then labels the ports. A part is the module layout/NAME.py with a function `draw(layout, region, terminals)` that returns a `devices.Part` drawn in ldo_core's coordinates. `terminals` holds the terminals of the parts placed before it, keyed by net name, so the part can run its own wires to them. core.py stops with an error when a part leaves its region. A module that is not written yet leaves its region empty.
 
 | part | module | region (x1, y1, x2, y2) | contents |
 |---|---|---|---|
 | fast | fast.py | (-1.88, -6.26, 36.58, 15.5) | ldo_pass_fast |
 | buffer | buffer.py | (-30, -90, 45, -12) | ldo_buffer with its gain divider and capacitors |
-| fvf | fvf.py | (-200, -130, -35, 20) | ldo_fvf |
+| fvf | fvf.py | (-200, -11, -35, 20) | ldo_fvf |
+| coupling | coupling.py | (-70, -45, -35, -11) | XCC, the 30 x 30 um coupling capacitor from x to xb |
 
-The buffer lies below the fast section so that it can reach both gf at the left end of the gate strap and gfs at the right end. Each port of ldo_core is labelled on the first terminal of that name, in the order fast, buffer, fvf, that lies on met1, met3 or met4. A part names its terminals after the nets of spice/ldo_core.spice. Wires that a part runs to earlier parts leave its region, so they come as a separate cell (`links`) that core.py places without the region check. Each part keeps its device sizes in one table at its top, as in the netlist, and computes the placement from the drawn extents, so a size change is an edit to the table and to the netlist, which LVS holds together.
+The buffer lies below the fast section so that it can reach both gf at the left end of the gate strap and gfs at the right end. The FVF lies left of the fast section with its vdd level with the fast section's source rail. XCC is placed below the FVF and left of the buffer's input pads, with the tab of its bottom plate facing the buffer. x drops about 2.5 um in met4 from the FVF's met3 exit onto the corner of the top plate, and the tab runs straight in met3 onto the buffer's xb pad, which starts the xb track to the gates of both input pairs. No other wire runs over or under the plates. The FVF's links for enn and vss reach the buffer in met2 and cross the xb wire beside the buffer's edge. Extracted, x has 30 fF of wiring capacitance to other nets and 79 fF more to xb, in parallel with XCC.
 
-The buffer has a row of PMOS over a channel of met2 tracks, one per net, over a row of NMOS, with the input pairs interdigitated with end dummies, the mirrors side by side with dummies, the divider as six 0.35 um segments side by side and the divider capacitors beside it. The FVF has a PMOS row (the common gate beside its vb replica in one vsns well, M_PSR in its own well beside its gate replica, R_x and R_D interleaved as 0.69 um segments, the enable switch in the vdd well) over an NMOS mirror row with the sink beside the bias diode. Matched devices use equal finger widths, so the drawn finger count can differ from nf in the netlist, which LVS does not compare.
+Each port of ldo_core is labelled on the first terminal of that name, in the order fast, buffer, fvf, coupling, that lies on met1, met3 or met4. A part names its terminals after the nets of spice/ldo_core.spice. Wires that a part runs to earlier parts leave its region, so they come as a separate cell (`links`) that core.py places without the region check. Each part keeps its device sizes in one table at its top, as in the netlist, and computes the placement from the drawn extents, so a size change is an edit to the table and to the netlist, which LVS holds together.
+
+The buffer has a row of PMOS over a channel of met2 tracks, one per net, over a row of NMOS, with the input pairs interdigitated with end dummies, the mirrors side by side with dummies, the divider as six 0.35 um segments side by side and the divider capacitors beside it. The FVF has a PMOS row (the common gate beside its vb replica in one vsns well, M_PSR in its own well beside the XMPR replica, R_x and R_D interleaved as 0.69 um segments, the enable switch in the vdd well) over an NMOS mirror row with the sink beside the bias diode. Three met1 lanes between the rows take vbg, gpsr (the gate of M_PSR) and ib_psr (the gate and drain of XMPR) to ports at the left edge. Matched devices use equal finger widths, so the drawn finger count can differ from nf in the netlist, which LVS does not compare.
 
 ## Fast section
 
