@@ -285,7 +285,7 @@ The plan was reviewed before any circuit was designed. Each line below is a fail
    * - E4
      - Cc in series with the buffer input loads x with about 95 fF, which would take the margin at ss_cold under 45 degrees.
      - serious
-     - The bottom plate is on xb, and the margin is 52.4 degrees at ss_cold and 10 mA on the schematic; the extracted core carries the real loads.
+     - The bottom plate is on xb and the split divider reaches xb through 50 kOhm (XRISO). On the extracted core the margin at ss_cold and 10 mA is 45.4 degrees after the attempts in doc/failures.rst, section Margin on the extracted core.
      - phase_margin with ldo_core extracted
    * - E5
      - With EN low xb sits at vdd and x at 0 V, so the coupling capacitor starts at -1.2 V and the fast section is off for 5 to 7 us after enable.
@@ -295,7 +295,7 @@ The plan was reviewed before any circuit was designed. Each line below is a fail
    * - E6
      - Centring x at 0.6 V adds 11 to 15 uA of current in R_x, which takes iq near the limit.
      - minor
-     - x is centred at 0.7 V for the step's downward swing, and the trim tail is cut from 16 to 12 uA. iq is 416.7 uA at tt (schematic).
+     - x is centred at the lower of 0.8 of gs and 0.8 V, the trim tail is cut from 16 to 8 uA and the injector's replica to 2.5 uA. iq is 417.5 uA at tt (schematic).
      - iq
    * - E7
      - The 3 MOhm gs divider draws 0.6 uA with EN low.
@@ -310,7 +310,7 @@ The plan was reviewed before any circuit was designed. Each line below is a fail
    * - E9
      - The divider's Thevenin resistance adds to the coupling resistor, so the corner is lower than stated.
      - minor
-     - The coupling resistor is the divider itself (250 kOhm over 1 MOhm, 200 kOhm at xb), so the corner is about 430 kHz.
+     - The coupling resistor is the divider itself (250 kOhm over 1 MOhm) with XRISO, 250 kOhm at xb, so the corner is about 350 kHz.
      - psr, step_settle
    * - E10
      - An nfet_01v8 switch across the soft-start resistor barely conducts at 0.9 V at ss -40 C, and an RC delay misses a short EN pulse.
