@@ -15,7 +15,7 @@ test: layout model-check
 	signoff run signoff/core.toml
 	python3 tests/run.py
 
-# the two loads run at once because Icarus needs about four minutes for each; the bench's own exit
+# the two loads run at once because Icarus needs about fourteen minutes for them; the bench's own exit
 # status is left to scripts/model_check.py, which reads both logs and allows only the listed misses
 MODEL_RUNS := build/model_check/spec/model
 MODEL_BENCH := build/model_check/tb_model
