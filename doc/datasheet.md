@@ -137,13 +137,11 @@ Column-logic spikes: 2 mA pulses of 10 ns every 100 ns on a 0.1 mA load (spikes 
 
 ## Real-number model
 
-model/ldo_model.sv is a real-number SystemVerilog model with inputs vdd, iload and en and output vout. It writes the regulator's small-signal analysis (Modularizing the LDO to Optimize Performance Based on Application Design Constraints, Section 4.6) as state equations at a fixed 10 ps step: the error amplifier from vout to gs with its supply path, the FVF from vsns, vdd and vb to x, the buffer from x to gf with its supply path, the tracking OTA as an integrator on gf against gs with its own pole, the vb replica following vsns, each pass section's gm and gds at its operating point with a square law for large signals (its gate capacitance enters through the error amplifier's and the buffer's transfers, which are measured with the real gates as their load) and a triode knee for dropout, the current that vsns draws, the output capacitor with the drain junctions returned to vdd, the soft start and the enable.
+model/ldo_model.sv is a real-number SystemVerilog model with inputs vdd, iload and en and output vout. It writes the regulator's small-signal analysis (Modularizing the LDO to Optimize Performance Based on Application Design Constraints, Section 4.6) as state equations at a fixed 10 ps step: the error amplifier from vout to gs with its supply path, the FVF from vsns, vdd, vb and the injector gate to x, the coupling into xb as the high-pass from x through XCC plus the low-pass from 0.8 of gs, the buffer from xb to gf with its supply path, the trim OTA as an integrator on x against its reference, the injector gate's filter, each pass section's gm and gds at its operating point with a square law for large signals and a triode knee for dropout, the current that vsns draws, the output capacitor with the drain junctions returned to vdd, the gs clamp and the release pull-up as limits, the soft start and the enable.
 
-Its parameters come from one command bench (`model` in signoff/letsplit.toml, model/bench.py) at each corner and load. The bench runs the regulator's operating point and .ac, then the block runs of model/blocks.sp. Each block is measured inside a whole regulator whose vout and vb sit on 1 F, so every loop is closed for DC at the regulator's own operating point while one input at a time gets the AC stimulus. Each transfer is fitted with real poles and zeros under 320 MHz (model/fit.py) and written to params.svh. The model then runs 14 supply tones from 10 kHz to 10 MHz for 100 us after settling (model/tb_tones.sv, compiled by Verilator, because Icarus takes minutes over this record), and model/tones.py reads the rejection at each tone. The bench prints model.psr_db (the worst tone from 10 kHz to 10 MHz), model.psr_1mhz_error_db against the transistors' .ac, and the errors at 30 kHz, 100 kHz and 10 MHz, whose worst the project's row model_error holds to 3 dB.
+Its parameters come from one command bench (`model` in signoff/letsplit.toml, model/bench.py) at each corner and load. The bench runs the regulator's operating point and .ac, then the block runs of model/blocks.sp. Each block is measured inside a whole regulator whose vout and vb sit on 1 F, so every loop is closed for DC at the regulator's own operating point while one input at a time gets the AC stimulus. Each transfer is fitted with real or complex poles and zeros under 320 MHz (model/fit.py) and written to params.svh. The model then runs 14 supply tones from 10 kHz to 10 MHz (model/tb_tones.sv, compiled by Verilator), and model/tones.py reads the rejection at each tone. The bench prints model.psr_db (the worst tone from 10 kHz to 10 MHz), model.psr_1mhz_error_db against the transistors' .ac, and the errors at 30 kHz, 100 kHz and 10 MHz, whose worst the project's row model_error holds to 3 dB.
 
-The model's rows in the table above (model_agreement, model_psr and the project's model_error) are met at every corner: the error at 1 MHz is 0.99 dB or less, the worst of the four frequencies is 1.45 dB (ff_hot, 10 mA, at 10 MHz), and the model reads -26.7 dB at ss_cold and 10 mA against the transistors' -26.6 dB. Its tones are the markers on the supply rejection curves above. The steps that brought the model to this agreement are in doc/failures.rst.
-
-A self-checking testbench (model/tb_model.sv) runs the model in Icarus in `make test`: enable low, start-up, a supply step and a load step, with any unknown or NaN output failing. The long ripple spectra of a buck converter's triangle and of the column logic's load spikes run on the model (`make spectra`, doc/spectra.rst). Away from the operating point of its parameters the model is not reliable: with the 10 mA parameters at 0.1 mA it locks up near the supply, and with the 0.1 mA parameters it cannot carry a 10 mA step. At ss_hot and 10 mA six tones of the buck triangle miss -26 dB on the model, because the triangle is centred on the corner's 1.7 V and dips to 1.65 V, below the operating range; doc/spectra.rst lists them. Those six checks of the testbench are listed misses (tests/model_check_misses.txt), and the model's large-signal figures are used for no row.
+A self-checking testbench (model/tb_model.sv) runs the model in Icarus in `make test`: enable low, start-up, a supply step, a load step and a load release, with any unknown or NaN output failing. The long ripple spectra of a buck converter's triangle and of the column logic's load spikes run on the model (`make spectra`, doc/spectra.rst, made before the fast path was coupled and not rerun). With the 0.1 mA parameters the model cannot carry a 10 mA step, and those three checks are listed misses (tests/model_check_misses.txt); the model's large-signal figures are used for no row.
 
 ## Layout
 
