@@ -22,8 +22,8 @@ XRVB vr vb vss sky130_fd_pr__res_high_po w=0.35 l=215 $ 200 kOhm with 10 pF: vb 
 XCVB vb vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ filter returned to vss, so vb does not follow vdd
 XMVBOFF vb enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ discharges vb so enable starts from the preset
 
-* bounded trim: a pair steers up to 8 uA into the replica
-XMTT tt ib vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=2 ad=0.93 as=0.93 pd=7.6 ps=7.6 $ 8 uA tail: with XMRS the replica reaches 10 uA, the common gate 100 uA
+* bounded trim: a pair steers up to 12 uA into the replica
+XMTT tt ib vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 nf=2 ad=1.39 as=1.39 pd=10.8 ps=10.8 $ 12 uA tail: with XMRS the replica reaches 14 uA, which the trim needs at ss 85 C and 0.1 mA
 XMTA vr ib tt vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ reference side of the trim pair
 XMTB vdd vt tt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ vt above the reference dumps trim current
 
