@@ -4,7 +4,7 @@ Letsplit-ldo is a 1.4 V, 10 mA low-dropout regulator for the analog rail of a CM
 
 The fast-path core (buffer, FVF amplifier and fast section) is drawn, DRC-clean and LVS-matched, and the regulator's rows are simulated with it extracted. A real-number SystemVerilog model (model/ldo_model.sv) takes its parameters from block runs at each corner and agrees with the transistors' supply rejection within 1.5 dB. The reference manual is doc/datasheet.md. The IP has no logic: EN is a static pin on transistor inverters, so there is no RTL, logic testbench, reset test or OpenROAD flow.
 
-The design is not signed off. Supply rejection, phase margin, regulation, accuracy, start-up, quiescent current and the model's rows are met at the four sign-off corners. The undershoot at ss_hot and ff_hot, the project's rows over supply, temperature and mismatch, and the step after start-up are still missed, and the curves show a ringing and an oscillation at ff_hot that no row catches (see Results and signoff/pending).
+The design is not signed off. Supply rejection, phase margin, regulation, accuracy, start-up, quiescent current and the model's rows are met at the four sign-off corners, rejection and margin with a few tenths to spare at the slow corners. After a load release VOUT settles within 0.2 mV, after the load step within 1 uV peak-to-peak, and every start-up over the supply and temperature box within 1.4 %. The undershoot and the step after start-up at ss_hot and ff_hot, the release overshoot, and the project's rows over supply, temperature and mismatch are still missed (see Results and signoff/pending).
 
 ## Block diagram
 
@@ -32,40 +32,13 @@ en─┤ldo_bias├ib─┤ ldo_ea   ├── gs ─┬──┤ ldo_fvf      x
 
 ## Results
 
-Figures are from the `signoff run signoff/letsplit.toml` that CI ran on 2026-12-24 on a clean clone of commit 5a28d6b. The column "from" says where each figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic (its range comes from two regulators with the extracted core), and "model" is the real-number model with parameters from block runs at the same corner. Each cell is the worst over the row's loads, supplies, temperatures or samples at that corner. The table is printed by `scripts/results_table.py` from the run's spec/values.csv, with each row's status as signoff gave it; a missed row stands in signoff/pending with its reason.
+RESULTS_BLOCK
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | from | status |
-|---|---|---|---|---|---|---|---|
-| psr | <= -26 dB | -28.48 | -26.58 | -26.38 | -27.95 | extracted | met |
-| psr_hf | <= -15 dB | -10.7 | -13.39 | -12.17 | -12.21 | extracted | stretch, printed only |
-| undershoot | <= 120 mV | 113.6 | 91.14 | 127.9 | 154.4 | extracted | missed, listed open |
-| regulation | <= 12 mV | 0.5079 | 0.3936 | 0.363 | 0.8249 | extracted | met |
-| vout_typical | <= 1 % | 0.158 |  |  |  | extracted | met |
-| vout | <= 2 % | 0.158 | 0.1199 | 0.1563 | 0.2177 | extracted | met |
-| vout_sigma | <= 8 mV | 3.773 |  |  |  | extracted | met |
-| phase_margin | >= 45 deg | 50.05 | 52.54 | 56.92 | 68.1 | extracted | met |
-| buffer_phase_margin | >= 45 deg | 61.81 | 70.31 | 61.47 | 64.82 | extracted | met |
-| tracking_phase_margin | >= 45 deg | 84.37 | 84.15 | 87.99 | 79.87 | extracted | met |
-| buffer_range | >= 50 % |  | 99.41 |  |  | schematic | met |
-| startup | <= 2 % | 0.4035 | 0.9989 | 1.405 | 0.2923 | extracted | met |
-| bias_startup | >= 90 % | 99.97 | 99.99 | 99.94 | 99.97 | extracted | met |
-| iq | <= 420 uA | 387.9 |  |  |  | extracted | met |
-| iq_low | <= 200 uA | 387.9 |  |  |  | extracted | stretch, printed only |
-| shutdown | <= 1 uA | 0.04055 |  |  |  | extracted | met |
-| model_agreement | <= 3 dB | 0.416 | 0.517 | 0.987 | 0.088 | model | met |
-| model_psr | <= -26 dB | -29.35 | -26.73 | -26.86 | -27.98 | model | met |
-| step_after_startup | <= 120 mV | 224.7 | 179.3 | 209.6 | 267 | extracted | missed, listed open |
-| psr_box | <= -26 dB | -23.54 | -23.37 | -23.37 | -18.23 | extracted | missed, listed open |
-| psr_mismatch | <= -26 dB | -26.13 | -24.51 | -25.16 | -24.24 | extracted | missed, listed open |
-| undershoot_mismatch | <= 120 mV | 122.8 | 101.5 | 140.3 | 169.6 | extracted | missed, listed open |
-| phase_margin_mismatch | >= 45 deg | 45.83 |  |  |  | extracted | met |
-| model_error | <= 3 dB | 0.876 | 0.517 | 0.987 | 1.453 | model | met |
+The project adds step_after_startup (a 0.1 to 10 mA step 20 us after the supply ramp, judged only from a settled VOUT), psr_box, psr_mismatch, undershoot_mismatch, phase_margin_mismatch, model_error (the model's worst error at 30 kHz, 100 kHz, 1 MHz and 10 MHz), release_overshoot and release_settle (a 10 to 0.1 mA release with a 5 ns edge, its peak and its largest error from 5 to 30 us after the edge), step_settle (VOUT peak-to-peak over 1 us, 10 us after the step), startup_box and startup_settle_box (start-up at both supply and both temperature ends), phase_margin_box and undershoot_box. Two faults are planted in copies and caught in the same run: M_PSR at a tenth of its width fails model_psr, and the Miller capacitor on vdd fails phase_margin. The supply current at every corner is in the datasheet.
 
-The project adds step_after_startup (a 0.1 to 10 mA step 20 us after the supply ramp, judged only from a settled VOUT), psr_box, psr_mismatch, undershoot_mismatch, phase_margin_mismatch and model_error (the model's worst error at 30 kHz, 100 kHz, 1 MHz and 10 MHz). Two faults are planted in copies and caught in the same run: M_PSR at a tenth of its width fails model_psr, and the Miller capacitor on vdd fails phase_margin. The supply current at every corner is in the datasheet.
+signoff/core.toml judges ldo_core alone: zero DRC errors (KLayout deck and Magic), LVS match, extraction, and the buffer's closed-loop bandwidth from x to gf with the fast section as load held to 150 MHz (CORE_BW at tt, ss_cold, ss_hot and ff_hot, extracted). The drawn core is 138.8 x 67.3 um with the coupling capacitor (doc/ldo_core_layout.png). A copy with the fast section drawn one finger short must fail LVS, and does.
 
-signoff/core.toml judges ldo_core alone: zero DRC errors (KLayout deck and Magic), LVS match, extraction, and the buffer's closed-loop bandwidth from x to gf with the fast section as load held to 150 MHz (315, 282, 268 and 392 MHz at tt, ss_cold, ss_hot and ff_hot, extracted). The drawn core is 138.8 x 67.2 um (9328 um^2, doc/ldo_core_layout.png). A copy with the fast section drawn one finger short must fail LVS, and does.
-
-The split ratio was swept under 100 mVpp supply ripple (`make split`, doc/split_sweep.rst, on the schematic without wiring loads, because the sweep changes the drawn fast width). No share from 20 to 50 % of the pass width clipped the fast section, and the 400 um fast section over the 1500 um slow one (21 %) is kept, because the fast width is set by the 10 mA step at ss -40 C.
+The split ratio was swept under 100 mVpp supply ripple (`make split`, doc/split_sweep.rst, on the schematic without wiring loads, because the sweep changes the drawn fast width, and before the fast path was coupled). No share from 20 to 50 % of the pass width clipped the fast section, and the 400 um fast section over the 1500 um slow one (21 %) is kept, because the fast width is set by the 10 mA step at ss -40 C.
 
 ## Corners
 
@@ -89,7 +62,7 @@ The ports are listed in the datasheet (Ports). ldo wraps ldo_loops, which brings
 | `make spectra` | buck-ripple and column-logic spectra on the model, writing doc/spectra.rst and doc/spectra.png |
 | `make model-check` | the model's self-checking testbench in Icarus at tt, part of `make test` |
 
-CI runs `.ci/run`, which checks the tools, prints signoff/pending and calls `make test`. A full run takes about 20 minutes on 8 cores.
+CI runs `.ci/run`, which checks the tools, prints signoff/pending and calls `make test`. A full run takes about 40 minutes on 8 cores, 14 of them in the model's testbench.
 
 ## Tools
 

@@ -40,51 +40,73 @@ The sign-off corners are these, and every table below refers to them by name:
 
 ## Electrical characteristics
 
-Each row of the specification and of the project is listed with its limit and its worst figure at each corner, over the row's loads, supplies, temperatures or mismatch samples. The column "from" says where the figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. The figures are from the `signoff run signoff/letsplit.toml` that CI ran on 2026-12-24 on a clean clone of commit 5a28d6b, and the table is printed by scripts/results_table.py from that run.
+Each row of the specification and of the project is listed with its limit and its worst figure at each corner, over the row's loads, supplies, temperatures or mismatch samples. The column "from" says where the figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. RUN_SENTENCE The table is printed by scripts/results_table.py from that run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|
-| psr | <= -26 dB | -28.48 | -26.58 | -26.38 | -27.95 | extracted | met |
-| psr_hf | <= -15 dB | -10.7 | -13.39 | -12.17 | -12.21 | extracted | stretch, printed only |
-| undershoot | <= 120 mV | 113.6 | 91.14 | 127.9 | 154.4 | extracted | missed, listed open |
-| regulation | <= 12 mV | 0.5079 | 0.3936 | 0.363 | 0.8249 | extracted | met |
-| vout_typical | <= 1 % | 0.158 |  |  |  | extracted | met |
-| vout | <= 2 % | 0.158 | 0.1199 | 0.1563 | 0.2177 | extracted | met |
-| vout_sigma | <= 8 mV | 3.773 |  |  |  | extracted | met |
-| phase_margin | >= 45 deg | 50.05 | 52.54 | 56.92 | 68.1 | extracted | met |
-| buffer_phase_margin | >= 45 deg | 61.81 | 70.31 | 61.47 | 64.82 | extracted | met |
-| tracking_phase_margin | >= 45 deg | 84.37 | 84.15 | 87.99 | 79.87 | extracted | met |
-| buffer_range | >= 50 % |  | 99.41 |  |  | schematic | met |
-| startup | <= 2 % | 0.4035 | 0.9989 | 1.405 | 0.2923 | extracted | met |
-| bias_startup | >= 90 % | 99.97 | 99.99 | 99.94 | 99.97 | extracted | met |
-| iq | <= 420 uA | 387.9 |  |  |  | extracted | met |
-| iq_low | <= 200 uA | 387.9 |  |  |  | extracted | stretch, printed only |
-| shutdown | <= 1 uA | 0.04055 |  |  |  | extracted | met |
-| model_agreement | <= 3 dB | 0.416 | 0.517 | 0.987 | 0.088 | model | met |
-| model_psr | <= -26 dB | -29.35 | -26.73 | -26.86 | -27.98 | model | met |
-| step_after_startup | <= 120 mV | 224.7 | 179.3 | 209.6 | 267 | extracted | missed, listed open |
-| psr_box | <= -26 dB | -23.54 | -23.37 | -23.37 | -18.23 | extracted | missed, listed open |
-| psr_mismatch | <= -26 dB | -26.13 | -24.51 | -25.16 | -24.24 | extracted | missed, listed open |
-| undershoot_mismatch | <= 120 mV | 122.8 | 101.5 | 140.3 | 169.6 | extracted | missed, listed open |
-| phase_margin_mismatch | >= 45 deg | 45.83 |  |  |  | extracted | met |
-| model_error | <= 3 dB | 0.876 | 0.517 | 0.987 | 1.453 | model | met |
+| psr | <= -26 dB | -27.74 | -26.34 | -26.11 | -30 | extracted | met |
+| psr_hf | <= -15 dB | -12.16 | -12.56 | -12.03 | -13.02 | extracted | stretch, printed only |
+| undershoot | <= 120 mV | 117.4 | 98.53 | 131.5 | 142.1 | extracted | missed, listed open |
+| regulation | <= 12 mV | 0.5157 | 0.4049 | 0.3744 | 0.8299 | extracted | met |
+| vout_typical | <= 1 % | 0.1572 |  |  |  | extracted | met |
+| vout | <= 2 % | 0.1572 | 0.1189 | 0.1553 | 0.2171 | extracted | met |
+| vout_sigma | <= 8 mV | 3.858 |  |  |  | extracted | met |
+| phase_margin | >= 45 deg | 50.45 | 45.39 | 51.89 | 58.52 | extracted | met |
+| buffer_phase_margin | >= 45 deg | 63.65 | 70.62 | 63.31 | 66.73 | extracted | met |
+| tracking_phase_margin | >= 45 deg |  |  |  |  | extracted | not built |
+| buffer_range | >= 50 % |  | 99.54 |  |  | schematic | met |
+| startup | <= 2 % | 0.4194 | 1.043 | 1.384 | 0.02366 | extracted | met |
+| bias_startup | >= 90 % | 99.98 | 99.99 | 99.95 | 99.97 | extracted | met |
+| iq | <= 420 uA | 392 |  |  |  | extracted | met |
+| iq_low | <= 200 uA | 392 |  |  |  | extracted | stretch, printed only |
+| shutdown | <= 1 uA | 0.04101 |  |  |  | extracted | met |
+| model_agreement | <= 3 dB | 0.33 | 0.767 | 0.65 | 0.864 | model | met |
+| model_psr | <= -26 dB | -27.75 | -26.36 | -26.29 | -30.08 | model | met |
+| step_after_startup | <= 120 mV | 118.1 | 95.92 | 137.1 | 132.6 | extracted | missed, listed open |
+| psr_box | <= -26 dB | -24.45 | -22.16 | -22.16 | -25.86 | extracted | missed, listed open |
+| psr_mismatch | <= -26 dB | -25.93 | -25.02 | -24.85 | -28.06 | extracted | missed, listed open |
+| undershoot_mismatch | <= 120 mV | 125.4 | 106.2 | 138.6 | 150 | extracted | missed, listed open |
+| phase_margin_mismatch | >= 45 deg | 46.38 |  |  |  | extracted | met |
+| release_overshoot | <= 120 mV | 128.7 | 117.1 | 140 | 151.2 | extracted | missed, listed open |
+| release_settle | <= 28 mV | 0.1 | 0.103 | 0.132 | 0.158 | extracted | met |
+| step_settle | <= 5 mV | 0 | 0.001 | 0.001 | 0 | extracted | met |
+| startup_box | <= 2 % | 0.5045 | 1.384 | 1.384 | 0.1005 | extracted | met |
+| startup_settle_box | <= 5 mV | 0.172 | 1.375 | 1.375 | 0.067 | extracted | met |
+| phase_margin_box | >= 45 deg | 43.22 | 45.39 | 45.39 | 41.51 | extracted | missed, listed open |
+| undershoot_box | <= 120 mV | 141.6 | 143.2 | 143.2 | 142.1 | extracted | missed, listed open |
+| model_error | <= 3 dB | 0.663 | 0.767 | 0.65 | 0.864 | model | met |
 
-Supply current less the load (psr bench, the same run):
+The rows missed are open in signoff/pending with their attempts in doc/failures.rst. Supply rejection and phase margin are met at the four corners with a few tenths of a dB and a degree to spare at ss_hot and ss_cold, where the 10 MHz rejection and the margin are traded against each other through the buffer's divider capacitor. The load-step undershoot is met at tt and ss_cold and missed at ss_hot and ff_hot, and the release overshoot is met at ss_cold only. The release settles within 0.2 mV, the step within 1 uV peak-to-peak 10 us after it, and every start-up over the supply and temperature box within 1.4 %.
 
-| load | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| 0.1 mA | 481 uA | 330 uA | 422 uA | 748 uA |
-| 10 mA | 388 uA | 317 uA | 341 uA | 606 uA |
+### Supply current
 
-The supply current spreads about two to one over the corners because the constant-gm reference sets the bias currents' gm rather than their value. With EN low the regulator draws 0.04 uA at tt.
+Supply current less the load, in uA, at both ends of the supply (dc bench, ldo_core extracted, the same run), and with EN low and no load:
 
-The rows missed are open in signoff/pending with their attempts in doc/failures.rst. The load-step undershoot is met at tt and ss_cold and missed at ss_hot and ff_hot, where the fast loop's large-signal gain is lowest. The project's rows over supply and temperature (psr_box), over mismatch (psr_mismatch, undershoot_mismatch) and the step 20 us after power-up are missed. The curves below show two more cases at ff_hot that no row catches and that are listed in signoff/pending: VOUT rings at about 15 MHz after the 0.1 to 10 mA step, and a 0.1 to 10 mA step 20 us after power-up sets off an oscillation.
+| corner | 0.1 mA, 1.7 V | 0.1 mA, 1.95 V | 1 mA, 1.7 V | 1 mA, 1.95 V | 10 mA, 1.7 V | 10 mA, 1.95 V | EN low, 1.7 V | EN low, 1.95 V |
+|---|---|---|---|---|---|---|---|---|
+| tt | 448 | 600 | 406 | 555 | 368 | 460 | 0.0335 | 0.0555 |
+| ss_cold | 326 | 427 | 320 | 384 | 310 | 345 | 0.000298 | 0.000593 |
+| ss_hot | 440 | 549 | 394 | 520 | 339 | 435 | 0.0944 | 0.131 |
+| ff_hot | 639 | 726 | 588 | 723 | 491 | 648 | 6.88 | 10.1 |
+
+The supply current spreads about two to one over the corners because the constant-gm reference sets the bias currents' gm rather than their value, and it rises with the supply because M_PSR's DC current is about (vdd - vsns)/R_D. The current with EN low at ff_hot is mostly the fast section's leakage at L = 0.15 um; the shutdown limit applies at tt.
+
+### Output noise
+
+Output noise at 10 mA with the reference fed through 10 kOhm (noise bench, ldo_core extracted, `signoff sim signoff/letsplit.toml noise` at the four corners; the bench is no row and the sign-off run skips it). The soft start's resistor is shorted once settled, so it adds nothing.
+
+| corner | 10 Hz to 10 MHz (uVrms) | at 1 kHz (nV/rtHz) | at 1 MHz (nV/rtHz) |
+|---|---|---|---|
+| tt | 216.2 | 212.3 | 98.5 |
+| ss_cold | 178.1 | 191.6 | 73.4 |
+| ss_hot | 234.0 | 234.4 | 94.9 |
+| ff_hot | 235.7 | 237.0 | 118.8 |
 
 ## Supply rejection
 
 ![psr](psr.png)
 
-Supply rejection at every corner and both loads, with ldo_core extracted, and the model's tones as markers (`make plots`). At 10 mA the rejection falls with frequency as the fast loop's gain falls and reaches the limit near 10 MHz. At 0.1 mA the curve at ff_hot has a hump near 100 kHz, which comes closest to the limit.
+Supply rejection at every corner and both loads, with ldo_core extracted, and the model's tones as markers (`make plots`). At 10 mA the rejection falls with frequency as the fast loop's gain falls and reaches the limit near 10 MHz. At 0.1 mA the rejection is -35 dB or better over the band: the hand-over between the two paths near the coupling corner shows no hump, because the slow section keeps its share at light load.
 
 ## Split ratio
 
@@ -104,9 +126,9 @@ A clamp on gs keeps the error amplifier off its rail: a 1/50 replica of the slow
 
 | loop | bench | crossover over the corners | least margin |
 |---|---|---|---|
-| composite, 10 mA | loop | COMPOSITE_HEAVY_FC | COMPOSITE_HEAVY_PM |
-| composite, 0.1 mA | loop | COMPOSITE_LIGHT_FC | COMPOSITE_LIGHT_PM |
-| buffer | buffer_loop | above the composite crossover | BUFFER_PM |
+| composite, 10 mA | loop | 55 to 72 MHz | 45.4 deg at ss_cold |
+| composite, 0.1 mA | loop | 3.0 to 4.3 MHz | 68.5 deg at ss_cold |
+| buffer | buffer_loop | above the composite crossover | 63.3 deg at ss_hot |
 | trim | tracking_loop | TRIM_FC | TRIM_PM |
 
 ![loop_bode](loop_bode.png)
@@ -133,7 +155,7 @@ The same start-up at 10 mA at both supply ends and both temperature ends, at tt 
 
 ![spikes](spikes.png)
 
-Column-logic spikes: 2 mA pulses of 10 ns every 100 ns on a 0.1 mA load (spikes bench, ldo_core extracted, `make plots`). VOUT moves by SPIKES_PP peak-to-peak.
+Column-logic spikes: 2 mA pulses of 10 ns every 100 ns on a 0.1 mA load (spikes bench, ldo_core extracted, `make plots`). VOUT moves by 45.9, 40.2, 47.2 and 51.5 mV peak-to-peak at tt, ss_cold, ss_hot and ff_hot.
 
 ## Real-number model
 
@@ -147,7 +169,7 @@ A self-checking testbench (model/tb_model.sv) runs the model in Icarus in `make 
 
 ![ldo_core_layout](ldo_core_layout.png)
 
-ldo_core is 138.8 x 67.2 um, drawn by layout/core.py with klayout.db. signoff/core.toml holds it to zero DRC errors, an LVS match and a buffer bandwidth of 150 MHz or more on the extracted netlist (315, 282, 268 and 392 MHz at tt, ss_cold, ss_hot and ff_hot).
+ldo_core is CORE_SIZE, drawn by layout/core.py with klayout.db. The coupling capacitor XCC sits below the FVF beside the buffer's input, with its bottom plate on xb, and the split divider stays in the schematic leaf ldo_track. signoff/core.toml holds the core to zero DRC errors, an LVS match and a buffer bandwidth of 150 MHz or more on the extracted netlist (CORE_BW).
 
 ## Planted faults
 
