@@ -225,7 +225,7 @@ The plan was reviewed before any circuit was designed. Each line below is a fail
    * - D3
      - The slow section carries 5.5 mA on a release and its 1500 um gate needs about 50 ns to rise.
      - serious
-     - A release pull-up (XMPU, nfet_01v8_lvt 20/0.15 um from vdd, gate gf, source gs) lifts gs when the fast loop lifts gf, and a clamp on gs keeps the EA off its rail. The overshoot is 125 to 171 mV (schematic), and wider pull-ups are recorded in doc/failures.rst.
+     - A release pull-up (XMPU, nfet_01v8_lvt 20/0.15 um from vdd, gate gf, source gs) lifts gs when the fast loop lifts gf, and a clamp on gs keeps the EA off its rail. The overshoot is 117 to 151 mV with ldo_core extracted, and wider pull-ups are recorded in doc/failures.rst.
      - release_overshoot (open)
    * - D4
      - At ff 85 C, 1.7 V and 10 mA the buffer's PMOS pair was out of saturation, and buffer_range counted a pair in triode as conducting.
@@ -265,8 +265,8 @@ The plan was reviewed before any circuit was designed. Each line below is a fail
    * - D11
      - Column-logic spikes (2 mA for 10 ns every 100 ns on 0.1 mA) were seen only on the model.
      - minor
-     - Not built. The spike curve on the transistors is listed open.
-     - column_spikes_transistors (open)
+     - benches/spikes.sp runs the case on the transistors for the datasheet (`make plots`): 40 to 52 mVpp over the corners with ldo_core extracted. It has no row.
+     - spikes bench (no row)
    * - E1
      - At ff 85 C, 1.95 V and 0.1 mA a clamp at 15 uA would trip at steady state, since the slow section carries only 6 to 10 uA there, and VOUT would run to the supply.
      - serious
@@ -280,7 +280,7 @@ The plan was reviewed before any circuit was designed. Each line below is a fail
    * - E3
      - A release leaves about 53 pC of excess charge and 178 mV of overshoot with a 10 ns turn-off.
      - serious
-     - Confirmed: 125 to 171 mV with the 20 um pull-up, 112 to 138 mV at 120 um, which cost 3.3 degrees at ss_cold (doc/failures.rst).
+     - Confirmed: 125 to 171 mV with the 20 um pull-up on the schematic (117 to 151 mV with ldo_core extracted), 112 to 138 mV at 120 um, which cost 3.3 degrees at ss_cold (doc/failures.rst).
      - release_overshoot (open)
    * - E4
      - Cc in series with the buffer input loads x with about 95 fF, which would take the margin at ss_cold under 45 degrees.
