@@ -143,7 +143,7 @@ The output capacitor is the dominant pole of every fast loop, so no external cap
 
 ![load_release](load_release.png)
 
-VOUT on the 0.1 to 10 mA step and on the 10 to 0.1 mA release, each with a 5 ns edge, at every corner (loadstep and release benches, ldo_core extracted). The undershoot is set by a plateau that forms within about 10 ns and lasts until the slow loop takes over. On the release the pull-up turns the slow section off within about 10 ns, the clamp holds the error amplifier off its rail, and VOUT is back within a millivolt before 5 us.
+VOUT on the 0.1 to 10 mA step and on the 10 to 0.1 mA release, each with a 5 ns edge, at every corner (loadstep and release benches, ldo_core extracted). The undershoot is set by a plateau that forms within about 10 ns and lasts until the slow loop takes over. On the release the pull-up turns the slow section off within about 10 ns and the clamp holds the error amplifier off its rail. As the error amplifier leaves the clamp VOUT dips by up to about 45 mV below its value near 1.6 us after the edge (ss_cold), and it is back within a millivolt before 5 us. At ss_cold the recovery from the step rings near 20 MHz for about 0.5 us while the fast section returns to its share; no row judges that interval, and step_settle reads the settled tail.
 
 ![startup](startup.png)
 
