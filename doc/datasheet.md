@@ -151,7 +151,7 @@ VOUT during a 1 us supply ramp with resistive loads, and a 0.1 to 10 mA step at 
 
 ![startup_box](startup_box.png)
 
-The same start-up at 10 mA at both supply ends and both temperature ends, at tt and the slow and fast corners.
+The same start-up at 10 mA at both supply ends and both temperature ends, at tt and the slow and fast corners. Before the bias is up VOUT follows the ramp to about 1 V and falls back. As the soft start brings the reference up, VOUT overshoots to about 1.55 V near 3 us at -40 C (1.45 V at 85 C) and settles by 5 us. No row judges the overshoot, and it is listed open.
 
 ![spikes](spikes.png)
 
