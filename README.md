@@ -4,7 +4,7 @@ Letsplit-ldo is a 1.4 V, 10 mA low-dropout regulator for the analog rail of a CM
 
 The fast-path core (buffer, FVF amplifier and fast section) is drawn, DRC-clean and LVS-matched, and the regulator's rows are simulated with it extracted. A real-number SystemVerilog model (model/ldo_model.sv) takes its parameters from block runs at each corner and agrees with the transistors' supply rejection within 1.5 dB. The reference manual is doc/datasheet.md. The IP has no logic: EN is a static pin on transistor inverters, so there is no RTL, logic testbench, reset test or OpenROAD flow.
 
-The design is not signed off. Supply rejection, phase margin, regulation, accuracy, start-up, quiescent current and the model's rows are met at the four sign-off corners, rejection and margin with a few tenths to spare at the slow corners. After a load release VOUT settles within 0.2 mV, after the load step within 1 uV peak-to-peak, and every start-up over the supply and temperature box within 1.4 %. The undershoot and the step after start-up at ss_hot and ff_hot, the release overshoot, and the project's rows over supply, temperature and mismatch are still missed (see Results and signoff/pending).
+The design is not signed off. Supply rejection, phase margin, regulation, accuracy, start-up, quiescent current and the model's rows are met at the four sign-off corners, rejection with 0.24 dB to spare at ss_hot and the margin with 0.005 degrees at ss_cold. After a load release VOUT settles within 0.2 mV, after the load step within 1 uV peak-to-peak, and every start-up over the supply and temperature box within 1.4 %. The undershoot and the step after start-up at ss_hot and ff_hot, the release overshoot, and the project's rows over supply, temperature and mismatch are still missed (see Results and signoff/pending).
 
 ## Block diagram
 
@@ -32,11 +32,45 @@ en─┤ldo_bias├ib─┤ ldo_ea   ├── gs ─┬──┤ ldo_fvf      x
 
 ## Results
 
-RESULTS_BLOCK
+The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-12-24 on a clean clone of commit f13be24. The column "from" says where each figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. Each cell is the worst over the row's loads, supplies, temperatures or samples at that corner. The table is printed by `scripts/results_table.py` from the run's spec/values.csv, with each row's status as signoff gave it; a missed row stands in signoff/pending with its reason.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | from | status |
+|---|---|---|---|---|---|---|---|
+| psr | <= -26 dB | -27.85 | -26.47 | -26.24 | -30.11 | extracted | met |
+| psr_hf | <= -15 dB | -12.08 | -12.48 | -11.97 | -12.97 | extracted | stretch, printed only |
+| undershoot | <= 120 mV | 117.1 | 98.26 | 131.1 | 141.6 | extracted | missed, listed open |
+| regulation | <= 12 mV | 0.5157 | 0.4049 | 0.3744 | 0.8299 | extracted | met |
+| vout_typical | <= 1 % | 0.1572 |  |  |  | extracted | met |
+| vout | <= 2 % | 0.1572 | 0.1189 | 0.1553 | 0.2171 | extracted | met |
+| vout_sigma | <= 8 mV | 3.858 |  |  |  | extracted | met |
+| phase_margin | >= 45 deg | 50.1 | 45 | 51.58 | 58.26 | extracted | met |
+| buffer_phase_margin | >= 45 deg | 63.66 | 70.62 | 63.32 | 66.74 | extracted | met |
+| tracking_phase_margin | >= 45 deg | 89.46 | 88.92 | 89.71 | 89.69 | extracted | met |
+| buffer_range | >= 50 % |  | 99.54 |  |  | schematic | met |
+| startup | <= 2 % | 0.4261 | 1.051 | 1.386 | 0.01336 | extracted | met |
+| bias_startup | >= 90 % | 99.98 | 99.99 | 99.95 | 99.97 | extracted | met |
+| iq | <= 420 uA | 395.8 |  |  |  | extracted | met |
+| iq_low | <= 200 uA | 395.8 |  |  |  | extracted | stretch, printed only |
+| shutdown | <= 1 uA | 0.04101 |  |  |  | extracted | met |
+| model_agreement | <= 3 dB | 0.337 | 0.736 | 0.639 | 0.851 | model | met |
+| model_psr | <= -26 dB | -27.89 | -26.49 | -26.43 | -30.2 | model | met |
+| step_after_startup | <= 120 mV | 110.9 | 84.94 | 122.4 | 134.8 | extracted | missed, listed open |
+| psr_box | <= -26 dB | -24.51 | -22.21 | -22.21 | -25.83 | extracted | missed, listed open |
+| psr_mismatch | <= -26 dB | -26.01 | -25.14 | -24.96 | -28.14 | extracted | missed, listed open |
+| undershoot_mismatch | <= 120 mV | 125.1 | 105.9 | 138.1 | 149.5 | extracted | missed, listed open |
+| phase_margin_mismatch | >= 45 deg | 46 |  |  |  | extracted | met |
+| release_overshoot | <= 120 mV | 128.4 | 116.8 | 139.8 | 151.1 | extracted | missed, listed open |
+| release_settle | <= 28 mV | 0.099 | 0.103 | 0.132 | 0.158 | extracted | met |
+| step_settle | <= 5 mV | 0 | 0.001 | 0.001 | 0 | extracted | met |
+| startup_box | <= 2 % | 0.5098 | 1.386 | 1.386 | 0.109 | extracted | met |
+| startup_settle_box | <= 5 mV | 0.106 | 0.364 | 0.364 | 0.045 | extracted | met |
+| phase_margin_box | >= 45 deg | 42.81 | 45 | 45 | 41.09 | extracted | missed, listed open |
+| undershoot_box | <= 120 mV | 141.2 | 142.8 | 142.8 | 141.6 | extracted | missed, listed open |
+| model_error | <= 3 dB | 0.652 | 0.736 | 0.639 | 0.851 | model | met |
 
 The project adds step_after_startup (a 0.1 to 10 mA step 20 us after the supply ramp, judged only from a settled VOUT), psr_box, psr_mismatch, undershoot_mismatch, phase_margin_mismatch, model_error (the model's worst error at 30 kHz, 100 kHz, 1 MHz and 10 MHz), release_overshoot and release_settle (a 10 to 0.1 mA release with a 5 ns edge, its peak and its largest error from 5 to 30 us after the edge), step_settle (VOUT peak-to-peak over 1 us, 10 us after the step), startup_box and startup_settle_box (start-up at both supply and both temperature ends), phase_margin_box and undershoot_box. Two faults are planted in copies and caught in the same run: M_PSR at a tenth of its width fails model_psr, and the Miller capacitor on vdd fails phase_margin. The supply current at every corner is in the datasheet.
 
-signoff/core.toml judges ldo_core alone: zero DRC errors (KLayout deck and Magic), LVS match, extraction, and the buffer's closed-loop bandwidth from x to gf with the fast section as load held to 150 MHz (CORE_BW at tt, ss_cold, ss_hot and ff_hot, extracted). The drawn core is 138.8 x 67.3 um with the coupling capacitor (doc/ldo_core_layout.png). A copy with the fast section drawn one finger short must fail LVS, and does.
+signoff/core.toml judges ldo_core alone: zero DRC errors (KLayout deck and Magic), LVS match, extraction, and the buffer's closed-loop bandwidth from x to gf with the fast section as load held to 150 MHz (327, 288, 278 and 390 MHz at tt, ss_cold, ss_hot and ff_hot, extracted). The drawn core is 138.8 x 67.3 um with the coupling capacitor (doc/ldo_core_layout.png). A copy with the fast section drawn one finger short must fail LVS, and does.
 
 The split ratio was swept under 100 mVpp supply ripple (`make split`, doc/split_sweep.rst, on the schematic without wiring loads, because the sweep changes the drawn fast width, and before the fast path was coupled). No share from 20 to 50 % of the pass width clipped the fast section, and the 400 um fast section over the 1500 um slow one (21 %) is kept, because the fast width is set by the 10 mA step at ss -40 C.
 

@@ -40,43 +40,43 @@ The sign-off corners are these, and every table below refers to them by name:
 
 ## Electrical characteristics
 
-Each row of the specification and of the project is listed with its limit and its worst figure at each corner, over the row's loads, supplies, temperatures or mismatch samples. The column "from" says where the figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. RUN_SENTENCE The table is printed by scripts/results_table.py from that run.
+Each row of the specification and of the project is listed with its limit and its worst figure at each corner, over the row's loads, supplies, temperatures or mismatch samples. The column "from" says where the figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-12-24 on a clean clone of commit f13be24. The table is printed by scripts/results_table.py from that run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|
-| psr | <= -26 dB | -27.74 | -26.34 | -26.11 | -30 | extracted | met |
-| psr_hf | <= -15 dB | -12.16 | -12.56 | -12.03 | -13.02 | extracted | stretch, printed only |
-| undershoot | <= 120 mV | 117.4 | 98.53 | 131.5 | 142.1 | extracted | missed, listed open |
+| psr | <= -26 dB | -27.85 | -26.47 | -26.24 | -30.11 | extracted | met |
+| psr_hf | <= -15 dB | -12.08 | -12.48 | -11.97 | -12.97 | extracted | stretch, printed only |
+| undershoot | <= 120 mV | 117.1 | 98.26 | 131.1 | 141.6 | extracted | missed, listed open |
 | regulation | <= 12 mV | 0.5157 | 0.4049 | 0.3744 | 0.8299 | extracted | met |
 | vout_typical | <= 1 % | 0.1572 |  |  |  | extracted | met |
 | vout | <= 2 % | 0.1572 | 0.1189 | 0.1553 | 0.2171 | extracted | met |
 | vout_sigma | <= 8 mV | 3.858 |  |  |  | extracted | met |
-| phase_margin | >= 45 deg | 50.45 | 45.39 | 51.89 | 58.52 | extracted | met |
-| buffer_phase_margin | >= 45 deg | 63.65 | 70.62 | 63.31 | 66.73 | extracted | met |
-| tracking_phase_margin | >= 45 deg |  |  |  |  | extracted | not built |
+| phase_margin | >= 45 deg | 50.1 | 45 | 51.58 | 58.26 | extracted | met |
+| buffer_phase_margin | >= 45 deg | 63.66 | 70.62 | 63.32 | 66.74 | extracted | met |
+| tracking_phase_margin | >= 45 deg | 89.46 | 88.92 | 89.71 | 89.69 | extracted | met |
 | buffer_range | >= 50 % |  | 99.54 |  |  | schematic | met |
-| startup | <= 2 % | 0.4194 | 1.043 | 1.384 | 0.02366 | extracted | met |
+| startup | <= 2 % | 0.4261 | 1.051 | 1.386 | 0.01336 | extracted | met |
 | bias_startup | >= 90 % | 99.98 | 99.99 | 99.95 | 99.97 | extracted | met |
-| iq | <= 420 uA | 392 |  |  |  | extracted | met |
-| iq_low | <= 200 uA | 392 |  |  |  | extracted | stretch, printed only |
+| iq | <= 420 uA | 395.8 |  |  |  | extracted | met |
+| iq_low | <= 200 uA | 395.8 |  |  |  | extracted | stretch, printed only |
 | shutdown | <= 1 uA | 0.04101 |  |  |  | extracted | met |
-| model_agreement | <= 3 dB | 0.33 | 0.767 | 0.65 | 0.864 | model | met |
-| model_psr | <= -26 dB | -27.75 | -26.36 | -26.29 | -30.08 | model | met |
-| step_after_startup | <= 120 mV | 118.1 | 95.92 | 137.1 | 132.6 | extracted | missed, listed open |
-| psr_box | <= -26 dB | -24.45 | -22.16 | -22.16 | -25.86 | extracted | missed, listed open |
-| psr_mismatch | <= -26 dB | -25.93 | -25.02 | -24.85 | -28.06 | extracted | missed, listed open |
-| undershoot_mismatch | <= 120 mV | 125.4 | 106.2 | 138.6 | 150 | extracted | missed, listed open |
-| phase_margin_mismatch | >= 45 deg | 46.38 |  |  |  | extracted | met |
-| release_overshoot | <= 120 mV | 128.7 | 117.1 | 140 | 151.2 | extracted | missed, listed open |
-| release_settle | <= 28 mV | 0.1 | 0.103 | 0.132 | 0.158 | extracted | met |
+| model_agreement | <= 3 dB | 0.337 | 0.736 | 0.639 | 0.851 | model | met |
+| model_psr | <= -26 dB | -27.89 | -26.49 | -26.43 | -30.2 | model | met |
+| step_after_startup | <= 120 mV | 110.9 | 84.94 | 122.4 | 134.8 | extracted | missed, listed open |
+| psr_box | <= -26 dB | -24.51 | -22.21 | -22.21 | -25.83 | extracted | missed, listed open |
+| psr_mismatch | <= -26 dB | -26.01 | -25.14 | -24.96 | -28.14 | extracted | missed, listed open |
+| undershoot_mismatch | <= 120 mV | 125.1 | 105.9 | 138.1 | 149.5 | extracted | missed, listed open |
+| phase_margin_mismatch | >= 45 deg | 46 |  |  |  | extracted | met |
+| release_overshoot | <= 120 mV | 128.4 | 116.8 | 139.8 | 151.1 | extracted | missed, listed open |
+| release_settle | <= 28 mV | 0.099 | 0.103 | 0.132 | 0.158 | extracted | met |
 | step_settle | <= 5 mV | 0 | 0.001 | 0.001 | 0 | extracted | met |
-| startup_box | <= 2 % | 0.5045 | 1.384 | 1.384 | 0.1005 | extracted | met |
-| startup_settle_box | <= 5 mV | 0.172 | 1.375 | 1.375 | 0.067 | extracted | met |
-| phase_margin_box | >= 45 deg | 43.22 | 45.39 | 45.39 | 41.51 | extracted | missed, listed open |
-| undershoot_box | <= 120 mV | 141.6 | 143.2 | 143.2 | 142.1 | extracted | missed, listed open |
-| model_error | <= 3 dB | 0.663 | 0.767 | 0.65 | 0.864 | model | met |
+| startup_box | <= 2 % | 0.5098 | 1.386 | 1.386 | 0.109 | extracted | met |
+| startup_settle_box | <= 5 mV | 0.106 | 0.364 | 0.364 | 0.045 | extracted | met |
+| phase_margin_box | >= 45 deg | 42.81 | 45 | 45 | 41.09 | extracted | missed, listed open |
+| undershoot_box | <= 120 mV | 141.2 | 142.8 | 142.8 | 141.6 | extracted | missed, listed open |
+| model_error | <= 3 dB | 0.652 | 0.736 | 0.639 | 0.851 | model | met |
 
-The rows missed are open in signoff/pending with their attempts in doc/failures.rst. Supply rejection and phase margin are met at the four corners with a few tenths of a dB and a degree to spare at ss_hot and ss_cold, where the 10 MHz rejection and the margin are traded against each other through the buffer's divider capacitor. The load-step undershoot is met at tt and ss_cold and missed at ss_hot and ff_hot, and the release overshoot is met at ss_cold only. The release settles within 0.2 mV, the step within 1 uV peak-to-peak 10 us after it, and every start-up over the supply and temperature box within 1.4 %.
+The rows missed are open in signoff/pending with their attempts in doc/failures.rst. Supply rejection and phase margin are met at the four corners, with 0.24 dB to spare at ss_hot and 0.005 degrees at ss_cold, where the 10 MHz rejection and the margin are traded against each other through the buffer's divider capacitor. The load-step undershoot is met at tt and ss_cold and missed at ss_hot and ff_hot, and the release overshoot is met at ss_cold only. The release settles within 0.2 mV, the step within 1 uV peak-to-peak 10 us after it, and every start-up over the supply and temperature box within 1.4 %.
 
 ### Supply current
 
@@ -84,10 +84,10 @@ Supply current less the load, in uA, at both ends of the supply (dc bench, ldo_c
 
 | corner | 0.1 mA, 1.7 V | 0.1 mA, 1.95 V | 1 mA, 1.7 V | 1 mA, 1.95 V | 10 mA, 1.7 V | 10 mA, 1.95 V | EN low, 1.7 V | EN low, 1.95 V |
 |---|---|---|---|---|---|---|---|---|
-| tt | 448 | 600 | 406 | 555 | 368 | 460 | 0.0335 | 0.0555 |
-| ss_cold | 326 | 427 | 320 | 384 | 310 | 345 | 0.000298 | 0.000593 |
-| ss_hot | 440 | 549 | 394 | 520 | 339 | 435 | 0.0944 | 0.131 |
-| ff_hot | 639 | 726 | 588 | 723 | 491 | 648 | 6.88 | 10.1 |
+| tt | 451 | 604 | 410 | 559 | 372 | 463 | 0.0335 | 0.0555 |
+| ss_cold | 330 | 431 | 324 | 388 | 314 | 349 | 0.000298 | 0.000593 |
+| ss_hot | 443 | 552 | 397 | 523 | 343 | 438 | 0.0944 | 0.131 |
+| ff_hot | 643 | 730 | 591 | 727 | 495 | 651 | 6.88 | 10.1 |
 
 The supply current spreads about two to one over the corners because the constant-gm reference sets the bias currents' gm rather than their value, and it rises with the supply because M_PSR's DC current is about (vdd - vsns)/R_D. The current with EN low at ff_hot is mostly the fast section's leakage at L = 0.15 um; the shutdown limit applies at tt.
 
@@ -118,7 +118,7 @@ The share of current follows from the gates. xb is 0.8 of gs, the buffer's gain 
 
 ## Compensation
 
-The regulator has four feedback loops. The composite loop, measured by Tian's method between vsns and vout, is dominated by the output capacitor and crosses where the fast loop's transconductance (gm of the fast section times the FVF's gain A_x times the buffer's gain) meets 300 pF, near 50 to 85 MHz at 10 mA. The buffer's own loop runs at a gain of 1.5 and must be faster still, and its divider capacitor (XCF, 58 fF) lifts the gain above 20 MHz for the rejection at 10 MHz. XCF was set on the extracted core: at 10 mA the margin at ss_cold and the rejection at ss_hot trade about 3 degrees for 0.7 dB, and 5.28 um meets both with a few tenths to spare (doc/failures.rst, Margin on the extracted core).
+The regulator has four feedback loops. The composite loop, measured by Tian's method between vsns and vout, is dominated by the output capacitor and crosses where the fast loop's transconductance (gm of the fast section times the FVF's gain A_x times the buffer's gain) meets 300 pF, near 50 to 85 MHz at 10 mA. The buffer's own loop runs at a gain of 1.5 and must be faster still, and its divider capacitor (XCF, 58 fF) lifts the gain above 20 MHz for the rejection at 10 MHz. XCF was set on the extracted core: at 10 mA the margin at ss_cold and the rejection at ss_hot trade about 3 degrees for 0.7 dB, and 5.28 um meets both, the margin at ss_cold by 0.005 degrees in the run above (doc/failures.rst, Margin on the extracted core).
 
 The slow loop's error amplifier is a two-stage Miller design with 1.27 pF and a 58 kOhm zero resistor. Below the coupling corner it drives both gates, through gs and through the divider to xb, and above it the fast loop holds VOUT and the error amplifier works on the slow section alone. The zero near 2 MHz keeps the slow loop's phase through that hand-over. The trim loop integrates x against the lower of 0.8 of gs and 0.8 V on a 10 pF capacitor and moves vb through the common gate's replica. It only centres x, crosses under 1 kHz and never interacts with the others. Its margin is the locked row tracking_phase_margin, taken with the loop broken at vb.
 
@@ -126,10 +126,10 @@ A clamp on gs keeps the error amplifier off its rail: a 1/50 replica of the slow
 
 | loop | bench | crossover over the corners | least margin |
 |---|---|---|---|
-| composite, 10 mA | loop | 55 to 72 MHz | 45.4 deg at ss_cold |
+| composite, 10 mA | loop | 55 to 72 MHz | 45.0 deg at ss_cold |
 | composite, 0.1 mA | loop | 3.0 to 4.3 MHz | 68.5 deg at ss_cold |
 | buffer | buffer_loop | above the composite crossover | 63.3 deg at ss_hot |
-| trim | tracking_loop | TRIM_FC | TRIM_PM |
+| trim | tracking_loop | 70 Hz to 651 Hz | 88.9 deg at ss_cold |
 
 ![loop_bode](loop_bode.png)
 
@@ -169,7 +169,7 @@ A self-checking testbench (model/tb_model.sv) runs the model in Icarus in `make 
 
 ![ldo_core_layout](ldo_core_layout.png)
 
-ldo_core is CORE_SIZE, drawn by layout/core.py with klayout.db. The coupling capacitor XCC sits below the FVF beside the buffer's input, with its bottom plate on xb, and the split divider stays in the schematic leaf ldo_track. signoff/core.toml holds the core to zero DRC errors, an LVS match and a buffer bandwidth of 150 MHz or more on the extracted netlist (CORE_BW).
+ldo_core is 138.8 x 67.3 um, drawn by layout/core.py with klayout.db. The coupling capacitor XCC sits below the FVF beside the buffer's input, with its bottom plate on xb, and the split divider stays in the schematic leaf ldo_track. signoff/core.toml holds the core to zero DRC errors, an LVS match and a buffer bandwidth of 150 MHz or more on the extracted netlist (327, 288, 278 and 390 MHz).
 
 ## Planted faults
 
