@@ -36,7 +36,7 @@ XMTAP gfb ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.4
 XRF gfs gfb vss sky130_fd_pr__res_high_po w=0.35 l=106 $ 100 kOhm
 XRG gfb gfr vss sky130_fd_pr__res_high_po w=0.35 l=215 $ 200 kOhm, about 5 uA from gf
 XMRG gfr enp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ opens the divider with EN low, when gf sits at vdd
-XCF gfs gfb sky130_fd_pr__cap_mim_m3_1 w=5.28 l=5.28 $ 58 fF against about 60 fF on gfb: the gain rises above 20 MHz for the 10 MHz rejection at ss 85 C, and the margin at ss -40 C sets how far
+XCF gfs gfb sky130_fd_pr__cap_mim_m3_1 w=5.28 l=5.28 $ 59 fF against about 60 fF on gfb: the gain rises above 20 MHz for the 10 MHz rejection at ss 85 C, and the margin at ss -40 C sets how far
 XCG gfb vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ 18 fF; with the buffer input and 31 fF of drawn wiring it loads gfb with about 60 fF
 
 * enable

@@ -118,7 +118,7 @@ The share of current follows from the gates. xb is 0.8 of gs, the buffer's gain 
 
 ## Compensation
 
-The regulator has four feedback loops. The composite loop, measured by Tian's method between vsns and vout, is dominated by the output capacitor and crosses where the fast loop's transconductance (gm of the fast section times the FVF's gain A_x times the buffer's gain) meets 300 pF, near 50 to 85 MHz at 10 mA. The buffer's own loop runs at a gain of 1.5 and must be faster still, and its divider capacitor (XCF, 58 fF) lifts the gain above 20 MHz for the rejection at 10 MHz. XCF was set on the extracted core: at 10 mA the margin at ss_cold and the rejection at ss_hot trade about 3 degrees for 0.7 dB, and 5.28 um meets both, the margin at ss_cold by 0.005 degrees in the run above (doc/failures.rst, Margin on the extracted core).
+The regulator has four feedback loops. The composite loop, measured by Tian's method between vsns and vout, is dominated by the output capacitor and crosses where the fast loop's transconductance (gm of the fast section times the FVF's gain A_x times the buffer's gain) meets 300 pF, near 50 to 85 MHz at 10 mA. The buffer's own loop runs at a gain of 1.5 and must be faster still, and its divider capacitor (XCF, 59 fF) lifts the gain above 20 MHz for the rejection at 10 MHz. XCF was set on the extracted core: at 10 mA the margin at ss_cold and the rejection at ss_hot trade about 3 degrees for 0.7 dB, and 5.28 um meets both, the margin at ss_cold by 0.005 degrees in the run above (doc/failures.rst, Margin on the extracted core).
 
 The slow loop's error amplifier is a two-stage Miller design with 1.27 pF and a 58 kOhm zero resistor. Below the coupling corner it drives both gates, through gs and through the divider to xb, and above it the fast loop holds VOUT and the error amplifier works on the slow section alone. The zero near 2 MHz keeps the slow loop's phase through that hand-over. The trim loop integrates x against the lower of 0.8 of gs and 0.8 V on a 10 pF capacitor and moves vb through the common gate's replica. It only centres x, crosses under 1 kHz and never interacts with the others. Its margin is the locked row tracking_phase_margin, taken with the loop broken at vb.
 
@@ -169,7 +169,7 @@ A self-checking testbench (model/tb_model.sv) runs the model in Icarus in `make 
 
 ![ldo_core_layout](ldo_core_layout.png)
 
-ldo_core is 138.8 x 67.3 um, drawn by layout/core.py with klayout.db. The coupling capacitor XCC sits below the FVF beside the buffer's input, with its bottom plate on xb, and the split divider stays in the schematic leaf ldo_track. signoff/core.toml holds the core to zero DRC errors, an LVS match and a buffer bandwidth of 150 MHz or more on the extracted netlist (327, 288, 278 and 390 MHz).
+ldo_core is 138.8 x 67.3 um, drawn by layout/core.py with klayout.db. The coupling capacitor XCC sits below the FVF beside the buffer's input, with its bottom plate on xb, and the split divider stays in the schematic leaf ldo_track. signoff/core.toml holds the core to zero DRC errors, an LVS match and a buffer bandwidth of 150 MHz or more on the extracted netlist (326, 288, 278 and 390 MHz).
 
 ## Planted faults
 
