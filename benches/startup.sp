@@ -61,6 +61,11 @@ set settle_to = 11u
 .include measure_settle.inc
 
 .control
+* a regulator parked away from its reference would also hold still
+if abs(settle_end - op1.settled1) > 0.07
+  echo "Error: VOUT in the settling window is not at the reference operating point"
+end
+
 * first 30 us of the ramp for the datasheet, on a 10 ns grid to keep the file small
 set ramp_plot = $curplot
 setplot new

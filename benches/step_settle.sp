@@ -14,3 +14,11 @@ set settle_to = 12u
 .endc
 
 .include measure_settle.inc
+
+.control
+* a regulator parked away from 1.4 V would also hold still
+meas tran step_before find v(vout) at=0.99u
+if abs(step_before - 1.4) > 0.07 or abs(settle_end - 1.4) > 0.07
+  echo "Error: VOUT before or after the step is not at the designed operating point"
+end
+.endc
