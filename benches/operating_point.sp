@@ -58,4 +58,10 @@ let m3_heavy_mv = 1000 * (abs(@m.xheavy.xloops.xcore.xbuffer.xm3.msky130_fd_pr__
 let m4_heavy_mv = 1000 * (abs(@m.xheavy.xloops.xcore.xbuffer.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xheavy.xloops.xcore.xbuffer.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let fast_heavy_mv = 1000 * (abs(@m.xheavy.xloops.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xheavy.xloops.xcore.xfast.xm1.msky130_fd_pr__pfet_01v8[vdsat]))
 print m1_heavy_mv m2_heavy_mv m3_heavy_mv m4_heavy_mv fast_heavy_mv
+
+* droop source, off at rest
+let droop_light_ua = abs(@m.xlight.xloops.xassist.xmd.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let droop_heavy_ua = abs(@m.xheavy.xloops.xassist.xmd.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let droop_standing_ua = abs(@m.xheavy.xloops.xassist.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+print droop_light_ua droop_heavy_ua droop_standing_ua
 .endc

@@ -4,6 +4,7 @@
 .include ldo_core.spice
 .include ldo_track.spice
 .include ldo_divider.spice
+.include ldo_assist.spice
 .include ldo_cout.spice
 
 * the regulator with the buffer loop (gf to gfs) and the tracking loop (vb to vbg) brought out
@@ -15,6 +16,7 @@ xcore vdd vss vsns vout x gf gfs vbg vr xb gpsr ib_buf ib_fvf ib_psr enp enn ldo
 xtrack vdd vss x xref gs xb vr vb ib_fvf ib_psr gpsr enp enn ldo_track
 xdivider vsns fb xref vss ldo_divider
 xcout vout vss ldo_cout
+xassist vdd vss vout ib_ea enp enn ldo_assist
 
 * estimated wire loads between blocks
 cw_gs gs vss 60f
