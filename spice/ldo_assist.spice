@@ -6,23 +6,24 @@ XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 
 * droop source
 * a fast fall of vout pulls a down through XCD, and XMN1 passes that charge out of d, so XMD turns on;
-* XMDU lets d back up over a few hundred ns, which carries the plateau until the slow loop takes the load
-XCD a vout sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF, bottom plate on vout
+* XMDU lets d back up over about 100 ns, which carries part of the plateau until the slow loop takes the load
+XCD a vout sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF, bottom plate on vout; about 50 mV of the fall is lost before XMN1 conducts
 XMN1 d ib a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42 ps=42 $ lvt keeps a above the sink's knee
-XMS1 a ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=23 ps=23 $ 5 uA standing current
-XMDU d pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=7 as=7 pd=52 ps=52 $ 9 uA: in triode at rest, so d sits at vdd
-XMD vout d vdd vdd sky130_fd_pr__pfet_01v8 w=130 l=0.15 nf=26 ad=37.7 as=37.7 pd=270 ps=270 $ sources about 4 mA with d 1.4 V under vdd at ss -40 C
+XMS1 a ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=23 ps=23 $ 5 uA standing current, 3 to 8 uA over the corners
+XMDU d pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=7 as=7 pd=52 ps=52 $ 9 uA; at 6 uA it fell under XMS1's current at tt and d latched low
+XMD vout d vdd vdd sky130_fd_pr__pfet_01v8 w=130 l=0.15 nf=26 ad=37.7 as=37.7 pd=270 ps=270 $ 0.4 uA at rest at ff 85 C 1.95 V; 1 to 6 mA on a step
 
 * release sink
+* the mirror of the droop source: a fast rise of vout lifts b, XMP2 passes the charge into r and XMR sinks vout
 XCR b vout sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF, bottom plate on vout
 XMP2 r ib b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.8 as=5.8 pd=42 ps=42
 XMS2 b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=23 ps=23 $ 5 uA standing current
-XMRD r ib vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4 as=4 pd=30 ps=30 $ 7 uA
-XMR vout r vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-XROFF r enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMRD r ib vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4 as=4 pd=30 ps=30 $ 7 uA, 1.4 times XMS2: r rests at vss and falls back within about 30 ns
+XMR vout r vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127 $ 0.1 to 0.3 mA for 20 ns on a release
 
 * disable
 XDOFF d enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XROFF r enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XPOFF pb enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 .ends ldo_assist
