@@ -1,5 +1,5 @@
 CONFIG := signoff/letsplit.toml
-TYPICAL := dc psr loop buffer_loop tracking_loop loadstep step_settle startup bias_start supply release
+TYPICAL := dc psr loop buffer_loop tracking_loop loadstep step_settle startup bias_start supply release step_after_release
 
 .PHONY: sim test unit netlists layout op split crossings plots model-check spectra
 

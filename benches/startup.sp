@@ -52,6 +52,14 @@ if step_error_pct < 2
   print step_undershoot_mv
 end
 
+* highest VOUT over the ramp before the step and over the re-enable, against each settled operating point
+meas tran ramp_peak max v(vout1) from=0 to=20u
+meas tran enable_peak max v(vout2) from=40u to=46u
+let ramp_peak_pct = (ramp_peak - op1.settled1) / op1.settled1 * 100
+let enable_peak_pct = (enable_peak - op1.settled2) / op1.settled2 * 100
+let peak_pct = (ramp_peak_pct + enable_peak_pct + abs(ramp_peak_pct - enable_peak_pct)) / 2
+print ramp_peak_pct enable_peak_pct peak_pct
+
 * ramped regulator before its step
 set settle_node = vout1
 set settle_from = 10u

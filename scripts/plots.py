@@ -307,8 +307,13 @@ def plot_startup(corners, loads, runs):
 
 
 def edge_time(table, bench, run, rising):
-    """Time of the first load sample 1 % away from its initial value."""
-    moved = table["iload"] > 1.01 * table["iload"][0] if rising else table["iload"] < 0.99 * table["iload"][0]
+    """Time of the first load sample 1 % above its initial value, or for a fall, 1 % under the load's peak after it."""
+    load = table["iload"]
+    if rising:
+        moved = load > 1.01 * load[0]
+    else:
+        top = numpy.argmax(load)
+        moved = (numpy.arange(len(load)) > top) & (load < 0.99 * load[top])
     found = numpy.nonzero(moved)[0]
     if not len(found):
         raise SystemExit(f"{bench}: {relative(run['folder'])} holds no load edge")
