@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Each line below is a failing case that the review or a later reading of the plan showed, with its severity, the fix in this design and the bench or run that covers it. Rows 1 to 13 are the first review, rows 14 and 15 the second, and rows 16 to 19 were found while the first cut was simulated. Rows C1 to C9 are the review of the first cut. Rows 20 to 27 are the review of the re-centred fast path, made on its proposal before it was simulated. Row 28 was found in its start-up waveforms, row 29 in the crossings run and row 30 on the extracted core. Rows D1 to D11 are the review of the regulator with its core and model, which put it through a load release and read each pass section's current after every transient. Rows E1 to E10 are the review of the coupled fast path, made on its proposal before it was simulated.
+The plan was reviewed before any circuit was designed. Each line below is a failing case that the review or a later reading of the plan showed, with its severity, the fix in this design and the bench or run that covers it. Rows 1 to 13 are the first review, rows 14 and 15 the second, and rows 16 to 19 were found while the first cut was simulated. Rows C1 to C9 are the review of the first cut. Rows 20 to 27 are the review of the re-centred fast path, made on its proposal before it was simulated. Row 28 was found in its start-up waveforms, row 29 in the crossings run and row 30 on the extracted core. Rows D1 to D11 are the review of the regulator with its core and model, which put it through a load release and read each pass section's current after every transient. Rows E1 to E10 are the review of the coupled fast path, made on its proposal before it was simulated. Rows F1 to F8 are the review of the coupled fast path as built, which put it through sequences that no row covered, and rows G1 to G8 the review of the proposed large-signal paths (droop source, release sink, enable preset), made on the proposal before it was simulated.
 
 .. list-table::
    :header-rows: 1
@@ -317,3 +317,83 @@ The plan was reviewed before any circuit was designed. Each line below is a fail
      - minor
      - The switch is an nfet_01v8_lvt, and its delay node is reset by EN low.
      - startup_box, noise bench
+   * - F1
+     - A 10 to 0.1 mA release followed 0.5 to 3 us later by a 0.1 to 10 mA step undershot by up to 377 mV at ss_cold (VOUT 1.0215 V at a 2 us gap), with both sections near off when the step came.
+     - serious
+     - The droop source in ldo_assist sources VOUT whatever state the gates are in. On the new bench the worst case fell from 1098 to 201 mV at ss_cold and from 353 to 165 mV at tt (ldo_core extracted). After a release vb still carries the overshoot through its 2 us filter, so x sits low and clips at the step. A longer vb filter with diode bypasses (1 MOhm) and a higher gs clamp (10 uA) were tried and were worse (doc/failures.rst).
+     - step_after_release (open)
+   * - F2
+     - Supply rejection missed between the specified loads: -23.8 dB at 1 mA at ss_cold and -18.8 dB at 1 mA at ss -40 C 1.95 V.
+     - serious
+     - Not mended. The slow gate's following of vdd at 10 MHz and the fast section's share at mid loads were not changed.
+     - psr_mid, psr_box at five loads (open)
+   * - F3
+     - Re-enable with the supply up and 10 mA overshot to 1.669 V at ff_hot, because xb starts at vss and the buffer drives gf down before the loops hold it.
+     - serious
+     - ldo_delay enables the core 1.4 us after EN, and the release pull-up is opened until then, so the slow loop starts alone behind the soft start. The peak at 0.1 mA fell to 1.8 % at tt and under 0.2 % at ss_hot and ff_hot. It is still 15 % at ss_cold and 0.1 mA, where the ea slews gs past its value, and 7 to 10 % at 10 mA when the core comes on. A preset of xb at vdd was tried and dropped.
+     - startup_peak, startup_peak_box (open); startup (met)
+   * - F4
+     - The release benches missed the dip after the peak: 46.6 mV at ss_cold 1.64 us after the edge.
+     - serious
+     - release_settle now starts 1 us after the edge and release_dip reads the fall from the peak onward. Not mended in the circuit.
+     - release_settle, release_dip (open)
+   * - F5
+     - The release row started from a settled 10 mA point, which hid 139 to 159 mV of overshoot after a real step.
+     - serious
+     - The release bench steps 0.1 to 10 mA and releases 10 us later. The release sink takes a few tenths of a mA for 20 ns and lowers the peak by up to 13 mV.
+     - release_overshoot (open)
+   * - F6
+     - Rows at the box ends missed interior points by up to 1.7 dB and 4.8 degrees.
+     - minor
+     - Not mended. The fast loop's gain was not made flat over temperature.
+     - psr_box, phase_margin_box (open)
+   * - F7
+     - CI ran for about 50 minutes.
+     - minor
+     - Not mended in this change.
+     - README, CI time
+   * - F8
+     - The model holds at one load only.
+     - minor
+     - Not mended in this change.
+     - model_large_signal (open)
+   * - G1
+     - A charge-driven droop source on 5 pF with 0.5 uA standing current acts only after VOUT has fallen about 95 mV, because the common gate's current rises by e per 35 mV and the gate must fall a threshold.
+     - serious
+     - Confirmed: with 5 pF the undershoot did not move. The kept source has 15 pF and 5 uA and carries 1 to 6 mA after about 10 ns, which lifts the plateau but not the first minimum.
+     - undershoot (open), operating_point bench (droop source 0.4 uA or less at rest)
+   * - G2
+     - The release sink has the same dead zone, and a strong pull-down on r takes its charge back.
+     - serious
+     - Confirmed: with 10 uA on r the gate reached 0.46 V. The kept sink has 7 uA on r and 60 um, and lowers the overshoot at ff_hot from 150 to 141 mV on the settled bench.
+     - release_overshoot (open)
+   * - G3
+     - gf rails on every release, so the pull-up still lifts gs and the step after a release still finds x low.
+     - serious
+     - Confirmed. The droop source carries the step instead. The higher clamp that the review proposed made the 2 us gap worse at tt (VOUT 1.2167 V against 1.2375 V) and was dropped.
+     - step_after_release (open)
+   * - G4
+     - An xb preset at vdd keeps the fast loop off for 1.1 to 1.4 us and does nothing on the supply ramp.
+     - serious
+     - Confirmed in part: the preset lowered the re-enable peak at ff_hot (1.672 to 1.540 V) and raised it at tt and ss_cold. It was dropped for the delayed core enable (F3).
+     - startup_peak (open)
+   * - G5
+     - The droop source's leakage at ff 85 C was not shown to be under 1 uA.
+     - minor
+     - 0.39 uA at ff 85 C and 1.95 V, 0.21 uA at 1.7 V (operating_point bench, schematic).
+     - operating_point bench
+   * - G6
+     - The EN-low state of the charge-pump nodes was not defined.
+     - minor
+     - d is held at vdd and r at vss with EN low. On enable the droop source fired through a, which starts at vss, and took the re-enable peak at tt and 0.1 mA from 17.7 to 27.5 %, so XMN1's gate now comes up through 500 kOhm and 2 pF.
+     - startup_peak
+   * - G7
+     - Start-up leaves a above its rest level, so the droop source is disarmed for several microseconds.
+     - minor
+     - Accepted: a returns at 0.33 V/us, and the step 20 us after power-up finds it armed.
+     - step_after_startup (open)
+   * - G8
+     - The margin at ss_cold has 0.005 degrees to spare, so the paths must be judged on the margin row itself.
+     - minor
+     - With both paths the margin at ss_cold and 10 mA is 45.20 degrees and psr at ss_hot -26.46 dB (loop and psr benches, ldo_core extracted). F2 is untouched.
+     - phase_margin, psr

@@ -5,6 +5,7 @@
 .include ldo_track.spice
 .include ldo_divider.spice
 .include ldo_assist.spice
+.include ldo_delay.spice
 .include ldo_cout.spice
 
 * the regulator with the buffer loop (gf to gfs) and the tracking loop (vb to vbg) brought out
@@ -12,11 +13,12 @@
 xbias vdd vss en enp enn ib_ea ib_buf ib_fvf ib_psr ldo_bias
 xea vdd vss vref fb gs gf ib_ea enp enn ldo_ea
 xslow vdd gs vout ldo_pass_slow
-xcore vdd vss vsns vout x gf gfs vbg vr xb gpsr ib_buf ib_fvf ib_psr enp enn ldo_core
+xdelay vdd vss enp enn enpd ennd ldo_delay
+xcore vdd vss vsns vout x gf gfs vbg vr xb gpsr ib_buf ib_fvf ib_psr enpd ennd ldo_core
 xtrack vdd vss x xref gs xb vr vb ib_fvf ib_psr gpsr enp enn ldo_track
 xdivider vsns fb xref vss ldo_divider
 xcout vout vss ldo_cout
-xassist vdd vss vout ib_ea enp enn ldo_assist
+xassist vdd vss vout gf gs ib_ea enp enn ennd ldo_assist
 
 * estimated wire loads between blocks
 cw_gs gs vss 60f
@@ -28,6 +30,8 @@ cw_gpsr gpsr vss 10f
 cw_xref xref vss 10f
 cw_enp enp vss 20f
 cw_enn enn vss 20f
+cw_enpd enpd vss 20f
+cw_ennd ennd vss 20f
 cw_ib_ea ib_ea vss 10f
 cw_ib_buf ib_buf vss 10f
 cw_ib_fvf ib_fvf vss 10f

@@ -45,9 +45,6 @@ XMCS dc ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.25 ad=0.12 as=0.12 pd=1.42
 XMCP out1 dc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts out1 over the 8 uA tail
 XMCOFF dc enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the clamp off with EN low
 
-* release pull-up: off at the 0.1 V split offset, on when the fast loop lifts gf on a load release
-XMPU vdd gf gs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=43 ps=43 $ turns the slow section off within about 10 ns
-
 * disable
 XS1 gs enp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds gs at vdd, no speed needed
 XS2 out1 enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds out1 low, so XM6 keeps gs at vdd after EN rises until the soft-started pair takes out1 up
