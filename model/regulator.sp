@@ -35,7 +35,7 @@ let op_fb = v(xdut.fb)
 let op_vr = v(xdut.vr)
 let op_isup = -i(vsup)
 let op_islow = -@m.xdut.xslow.xm1.msky130_fd_pr__pfet_01v8[id]
-let op_vth_pullup = @m.xdut.xea.xmpu.msky130_fd_pr__nfet_01v8_lvt[vth]
+let op_vth_pullup = @m.xdut.xassist.xmpu.msky130_fd_pr__nfet_01v8_lvt[vth]
 print op_vd op_vout op_gf op_vb op_gs op_x op_xb op_xref op_gpsr op_fb op_vr op_isup op_islow op_vth_pullup
 
 * supply rejection and the ripple on each loop node
