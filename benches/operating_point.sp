@@ -64,4 +64,11 @@ let droop_light_ua = abs(@m.xlight.xloops.xassist.xmd.msky130_fd_pr__pfet_01v8[i
 let droop_heavy_ua = abs(@m.xheavy.xloops.xassist.xmd.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let droop_standing_ua = abs(@m.xheavy.xloops.xassist.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 print droop_light_ua droop_heavy_ua droop_standing_ua
+
+* release sink and pull-up, off at rest
+let sink_light_ua = abs(@m.xlight.xloops.xassist.xmr.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let sink_heavy_ua = abs(@m.xheavy.xloops.xassist.xmr.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let pullup_light_ua = abs(@m.xlight.xloops.xassist.xmpu.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+let pullup_heavy_ua = abs(@m.xheavy.xloops.xassist.xmpu.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+print sink_light_ua sink_heavy_ua pullup_light_ua pullup_heavy_ua
 .endc
