@@ -3,7 +3,7 @@
 .include cells.spice
 .include operating_point.spice
 
-* the clamp's replica is 1/50 of the slow section on a 0.1 uA sink, so it holds the slow section at 5 uA
+* the clamp's replica is 1/50 of the slow section on a 100 nA sink once the soft-start bypass closes, so it holds the slow section at 5 uA
 vdd1 d1 0 dc {op_vd}
 vgs1 gs1 0 dc {op_gs}
 vout1 o1 0 dc {op_vout}

@@ -1,6 +1,6 @@
 # Letsplit-ldo
 
-Letsplit-ldo is a 1.4 V, 10 mA low-dropout regulator for the analog rail of a CMOS image sensor's column readout, built on the SKY130 1.8 V devices. It runs from 1.7 to 1.95 V and -40 to 85 C into loads of 0.1 to 10 mA with 300 pF of MIM output capacitance, and its main figure is supply rejection of -26 dB or better from 10 kHz to 10 MHz. The PMOS pass device is split in two sections that share VOUT. A long-channel slow section, driven by a two-stage Miller error amplifier, sets the DC value. A minimum-length fast section, driven through a rail-to-rail buffer with a gain of 1.5 by a flipped-voltage-follower (FVF) stage, holds VOUT at high frequency with the output pole dominant. A supply-injection device (M_PSR) puts the supply ripple on the buffer input, so the fast gate follows the supply and the fast section's source-gate voltage stays still. M_PSR is sized so that the fast gate follows the supply by 1 + gds/gm of the fast section, about 1.15, rather than for 0 dB at the buffer input as the specification states, because the buffer has a gain of 1.5 (doc/design_review.rst, row 31). The FVF's output x reaches the buffer through a 1.8 pF capacitor, and the buffer's input takes its DC from 0.8 of the slow gate, so below about 350 kHz the fast gate follows the slow gate and the split between the sections is a static relation between the two gates. A slow trim loop only centres x. A clamp keeps the error amplifier off its rail after a load release, and a pull-up from the fast gate lifts the slow gate when the fast loop turns its section off. Two class-B paths (ldo_assist), off at every settled point, act on fast edges of VOUT: a droop source that sources VOUT when it falls and a release sink that sinks it when it rises, each a common gate that passes the charge of a capacitor on VOUT to the gate of its output device. The core is enabled 1.4 us after EN (ldo_delay), so the slow loop starts first behind the soft start.
+Letsplit-ldo is a 1.4 V, 10 mA low-dropout regulator for the analog rail of a CMOS image sensor's column readout, built on the SKY130 1.8 V devices. It runs from 1.7 to 1.95 V and -40 to 85 C into loads of 0.1 to 10 mA with 300 pF of MIM output capacitance, and its main figure is supply rejection of -26 dB or better from 10 kHz to 10 MHz. The PMOS pass device is split in two sections that share VOUT. A long-channel slow section, driven by a two-stage Miller error amplifier, sets the DC value. A minimum-length fast section, driven through a rail-to-rail buffer with a gain of 1.5 by a flipped-voltage-follower (FVF) stage, holds VOUT at high frequency with the output pole dominant. A supply-injection device (M_PSR) puts the supply ripple on the buffer input, so the fast gate follows the supply and the fast section's source-gate voltage stays still. M_PSR is sized so that the fast gate follows the supply by 1 + gds/gm of the fast section, about 1.15, rather than for 0 dB at the buffer input as the specification states, because the buffer has a gain of 1.5 (doc/design_review.rst, row 31). The FVF's output x reaches the buffer through a 1.8 pF capacitor, and the buffer's input takes its DC from 0.815 of the slow gate, so below about 350 kHz the fast gate follows the slow gate and the split between the sections is a static relation between the two gates. A slow trim loop only centres x. A clamp keeps the error amplifier off its rail after a load release, and a pull-up from the fast gate lifts the slow gate when the fast loop turns its section off. Two class-B paths (ldo_assist), off at every settled point, act on fast edges of VOUT: a droop source that sources VOUT when it falls and a release sink that sinks it when it rises, each a common gate that passes the charge of a capacitor on VOUT to the gate of its output device. The core is enabled 1.4 us after EN (ldo_delay), so the slow loop starts first behind the soft start.
 
 The fast-path core (buffer, FVF amplifier and fast section) is drawn, DRC-clean and LVS-matched, and the regulator's rows are simulated with it extracted. A real-number SystemVerilog model (model/ldo_model.sv) takes its parameters from block runs at each corner and agrees with the transistors' supply rejection within 1.5 dB. The reference manual is doc/datasheet.md. The IP has no logic: EN is a static pin on transistor inverters, so there is no RTL, logic testbench, reset test or OpenROAD flow.
 
@@ -70,7 +70,7 @@ The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-
 | undershoot_box | <= 120 mV | 141.2 | 142.8 | 142.8 | 141.6 | extracted | missed, listed open |
 | model_error | <= 3 dB | 0.652 | 0.736 | 0.639 | 0.851 | model | met |
 
-The project adds step_after_startup (a 0.1 to 10 mA step 20 us after the supply ramp, judged only from a settled VOUT), psr_box, psr_mismatch, undershoot_mismatch, phase_margin_mismatch, model_error (the model's worst error at 30 kHz, 100 kHz, 1 MHz and 10 MHz), release_overshoot and release_settle (a 10 to 0.1 mA release with a 5 ns edge, its peak and its largest error from 5 to 30 us after the edge), step_settle (VOUT peak-to-peak over 1 us, 10 us after the step), startup_box and startup_settle_box (start-up at both supply and both temperature ends), phase_margin_box and undershoot_box. Two faults are planted in copies and caught in the same run: M_PSR at a tenth of its width fails model_psr, and the Miller capacitor on vdd fails phase_margin. The supply current at every corner is in the datasheet.
+The project adds step_after_startup (a 0.1 to 10 mA step 20 us after the supply ramp, judged only from a settled VOUT), psr_box, psr_mismatch, undershoot_mismatch, phase_margin_mismatch, model_error (the model's worst error at 30 kHz, 100 kHz, 1 MHz and 10 MHz), release_overshoot, release_settle and release_dip (a 10 to 0.1 mA release with a 5 ns edge, 10 us after a 0.1 to 10 mA step: its peak, its largest error from 1 to 30 us after the edge, and its largest fall from the peak onward), step_after_release (the step 0.5, 1, 2 and 3 us after a release), startup_peak and startup_peak_box (the highest VOUT over the supply ramp and over re-enable with the supply up, at 0.1 and 10 mA), psr_mid (0.3, 1 and 3 mA; psr_box also runs these loads), step_settle (VOUT peak-to-peak over 1 us, 10 us after the step), startup_box and startup_settle_box (start-up at both supply and both temperature ends), phase_margin_box and undershoot_box. Two faults are planted in copies and caught in the same run: M_PSR at a tenth of its width fails model_psr, and the Miller capacitor on vdd fails phase_margin. The supply current at every corner is in the datasheet.
 
 signoff/core.toml judges ldo_core alone: zero DRC errors (KLayout deck and Magic), LVS match, extraction, and the buffer's closed-loop bandwidth from x to gf with the fast section as load held to 150 MHz (326, 288, 278 and 390 MHz at tt, ss_cold, ss_hot and ff_hot, extracted). The drawn core is 138.8 x 67.3 um with the coupling capacitor (doc/ldo_core_layout.png). A copy with the fast section drawn one finger short must fail LVS, and does.
 
