@@ -34,41 +34,46 @@ en─┤ldo_bias├ib─┤ ldo_ea   ├── gs ─┬──┤ ldo_fvf      x
 
 ## Results
 
-The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-12-24 on a clean clone of commit f13be24. The column "from" says where each figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. Each cell is the worst over the row's loads, supplies, temperatures or samples at that corner. The table is printed by `scripts/results_table.py` from the run's spec/values.csv, with each row's status as signoff gave it; a missed row stands in signoff/pending with its reason.
+The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-12-25 on a clean clone of commit 02cab43 with an empty HOME. The column "from" says where each figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. Each cell is the worst over the row's loads, supplies, temperatures or samples at that corner. The table is printed by `scripts/results_table.py` from the run's spec/values.csv, with each row's status as signoff gave it; a missed row stands in signoff/pending with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|
-| psr | <= -26 dB | -27.85 | -26.47 | -26.24 | -30.11 | extracted | met |
-| psr_hf | <= -15 dB | -12.08 | -12.48 | -11.97 | -12.97 | extracted | stretch, printed only |
-| undershoot | <= 120 mV | 117.1 | 98.26 | 131.1 | 141.6 | extracted | missed, listed open |
-| regulation | <= 12 mV | 0.5157 | 0.4049 | 0.3744 | 0.8299 | extracted | met |
-| vout_typical | <= 1 % | 0.1572 |  |  |  | extracted | met |
-| vout | <= 2 % | 0.1572 | 0.1189 | 0.1553 | 0.2171 | extracted | met |
-| vout_sigma | <= 8 mV | 3.858 |  |  |  | extracted | met |
-| phase_margin | >= 45 deg | 50.1 | 45 | 51.58 | 58.26 | extracted | met |
-| buffer_phase_margin | >= 45 deg | 63.66 | 70.62 | 63.32 | 66.74 | extracted | met |
-| tracking_phase_margin | >= 45 deg | 89.46 | 88.92 | 89.71 | 89.69 | extracted | met |
-| buffer_range | >= 50 % |  | 99.54 |  |  | schematic | met |
-| startup | <= 2 % | 0.4261 | 1.051 | 1.386 | 0.01336 | extracted | met |
+| psr | <= -26 dB | -27.8 | -26.43 | -26.1 | -29.99 | extracted | met |
+| psr_hf | <= -15 dB | -12.7 | -12.76 | -12.4 | -13.43 | extracted | stretch, printed only |
+| undershoot | <= 120 mV | 119.2 | 99.85 | 132.5 | 138.6 | extracted | missed, listed open |
+| regulation | <= 12 mV | 0.5155 | 0.4054 | 0.3743 | 0.828 | extracted | met |
+| vout_typical | <= 1 % | 0.1573 |  |  |  | extracted | met |
+| vout | <= 2 % | 0.1573 | 0.119 | 0.1553 | 0.2172 | extracted | met |
+| vout_sigma | <= 8 mV | 4.235 |  |  |  | extracted | met |
+| phase_margin | >= 45 deg | 52.6 | 46.25 | 53.35 | 59.2 | extracted | met |
+| buffer_phase_margin | >= 45 deg | 63.79 | 70.44 | 63.57 | 66.91 | extracted | met |
+| tracking_phase_margin | >= 45 deg | 89.46 | 88.92 | 89.72 | 89.69 | extracted | met |
+| buffer_range | >= 50 % |  | 99.55 |  |  | schematic | met |
+| startup | <= 2 % | 0.4271 | 1.045 | 1.379 | 0.006832 | extracted | met |
 | bias_startup | >= 90 % | 99.98 | 99.99 | 99.95 | 99.97 | extracted | met |
-| iq | <= 420 uA | 395.8 |  |  |  | extracted | met |
-| iq_low | <= 200 uA | 395.8 |  |  |  | extracted | stretch, printed only |
-| shutdown | <= 1 uA | 0.04101 |  |  |  | extracted | met |
-| model_agreement | <= 3 dB | 0.337 | 0.736 | 0.639 | 0.851 | model | met |
-| model_psr | <= -26 dB | -27.89 | -26.49 | -26.43 | -30.2 | model | met |
-| step_after_startup | <= 120 mV | 110.9 | 84.94 | 122.4 | 134.8 | extracted | missed, listed open |
-| psr_box | <= -26 dB | -24.51 | -22.21 | -22.21 | -25.83 | extracted | missed, listed open |
-| psr_mismatch | <= -26 dB | -26.01 | -25.14 | -24.96 | -28.14 | extracted | missed, listed open |
-| undershoot_mismatch | <= 120 mV | 125.1 | 105.9 | 138.1 | 149.5 | extracted | missed, listed open |
-| phase_margin_mismatch | >= 45 deg | 46 |  |  |  | extracted | met |
-| release_overshoot | <= 120 mV | 128.4 | 116.8 | 139.8 | 151.1 | extracted | missed, listed open |
-| release_settle | <= 28 mV | 0.099 | 0.103 | 0.132 | 0.158 | extracted | met |
-| step_settle | <= 5 mV | 0 | 0.001 | 0.001 | 0 | extracted | met |
-| startup_box | <= 2 % | 0.5098 | 1.386 | 1.386 | 0.109 | extracted | met |
-| startup_settle_box | <= 5 mV | 0.106 | 0.364 | 0.364 | 0.045 | extracted | met |
-| phase_margin_box | >= 45 deg | 42.81 | 45 | 45 | 41.09 | extracted | missed, listed open |
-| undershoot_box | <= 120 mV | 141.2 | 142.8 | 142.8 | 141.6 | extracted | missed, listed open |
-| model_error | <= 3 dB | 0.652 | 0.736 | 0.639 | 0.851 | model | met |
+| iq | <= 420 uA | 407.3 |  |  |  | extracted | met |
+| iq_low | <= 200 uA | 407.3 |  |  |  | extracted | stretch, printed only |
+| shutdown | <= 1 uA | 0.05171 |  |  |  | extracted | met |
+| model_agreement | <= 3 dB | 0.198 | 0.905 | 0.436 | 0.464 | model | met |
+| model_psr | <= -26 dB | -27.84 | -26.47 | -26.28 | -30.04 | model | met |
+| step_after_startup | <= 120 mV | 113.4 | 88.81 | 124.3 | 133.7 | extracted | missed, listed open |
+| psr_box | <= -26 dB | -21.85 | -17.11 | -17.11 | -26.83 | extracted | missed, listed open |
+| psr_mid | <= -26 dB | -27.45 | -22.59 | -25.83 | -31.68 | extracted | missed, listed open |
+| psr_mismatch | <= -26 dB | -26.33 | -25.25 | -25.08 | -28.3 | extracted | missed, listed open |
+| undershoot_mismatch | <= 120 mV | 124.1 | 105.2 | 137.1 | 143.8 | extracted | missed, listed open |
+| phase_margin_mismatch | >= 45 deg | 45.88 |  |  |  | extracted | met |
+| release_overshoot | <= 120 mV | 135.5 | 113.1 | 161.9 | 145.6 | extracted | missed, listed open |
+| release_settle | <= 28 mV | 25.37 | 30.47 | 28.13 | 27.65 | extracted | missed, listed open |
+| release_dip | <= 28 mV | 25.37 | 30.47 | 28.13 | 14.54 | extracted | missed, listed open |
+| step_after_release | <= 120 mV | 160.7 | 184.6 | 208 | 162.2 | extracted | missed, listed open |
+| step_settle | <= 5 mV | 0 | 0.001 | 0.001 | 0.001 | extracted | met |
+| startup_box | <= 2 % | 0.509 | 1.379 | 1.379 | 0.1101 | extracted | met |
+| startup_settle_box | <= 5 mV | 0.088 | 0.167 | 0.167 | 0.039 | extracted | met |
+| startup_peak | <= 2 % | 8.938 | 15.62 | 6.664 | 7.843 | extracted | missed, listed open |
+| startup_peak_box | <= 2 % | 14.77 | 15.62 | 15.62 | 11.79 | extracted | missed, listed open |
+| phase_margin_box | >= 45 deg | 44.2 | 46.25 | 46.25 | 42.47 | extracted | missed, listed open |
+| undershoot_box | <= 120 mV | 141.1 | 143.7 | 143.7 | 138.6 | extracted | missed, listed open |
+| model_error | <= 3 dB | 0.662 | 0.905 | 0.436 | 0.678 | model | met |
 
 The project adds step_after_startup (a 0.1 to 10 mA step 20 us after the supply ramp, judged only from a settled VOUT), psr_box, psr_mismatch, undershoot_mismatch, phase_margin_mismatch, model_error (the model's worst error at 30 kHz, 100 kHz, 1 MHz and 10 MHz), release_overshoot, release_settle and release_dip (a 10 to 0.1 mA release with a 5 ns edge, 10 us after a 0.1 to 10 mA step: its peak, its largest error from 1 to 30 us after the edge, and its largest fall from the peak onward), step_after_release (the step 0.5, 1, 2 and 3 us after a release), startup_peak and startup_peak_box (the highest VOUT over the supply ramp and over re-enable with the supply up, at 0.1 and 10 mA), psr_mid (0.3, 1 and 3 mA; psr_box also runs these loads), step_settle (VOUT peak-to-peak over 1 us, 10 us after the step), startup_box and startup_settle_box (start-up at both supply and both temperature ends), phase_margin_box and undershoot_box. Two faults are planted in copies and caught in the same run: M_PSR at a tenth of its width fails model_psr, and the Miller capacitor on vdd fails phase_margin. The supply current at every corner is in the datasheet.
 
@@ -98,7 +103,7 @@ The ports are listed in the datasheet (Ports). ldo wraps ldo_loops, which brings
 | `make spectra` | buck-ripple and column-logic spectra on the model, writing doc/spectra.rst and doc/spectra.png |
 | `make model-check` | the model's self-checking testbench in Icarus at tt, part of `make test` |
 
-CI runs `.ci/run`, which checks the tools, prints signoff/pending and calls `make test`. A full run takes about 40 minutes on 8 cores, 14 of them in the model's testbench.
+CI runs `.ci/run`, which checks the tools, prints signoff/pending and calls `make test`. The run of 02cab43 took about 48 minutes on 8 cores: about 17 in the model's testbench (Icarus, make model-check), 26 in the specification rows of signoff/letsplit.toml and 4.5 in its planted faults, and under 2 each in signoff/core.toml and the unit tests. The specification aims at 30 minutes; the model's testbench and the rows' transients are the stages that cost most.
 
 ## Tools
 

@@ -40,43 +40,48 @@ The sign-off corners are these, and every table below refers to them by name:
 
 ## Electrical characteristics
 
-Each row of the specification and of the project is listed with its limit and its worst figure at each corner, over the row's loads, supplies, temperatures or mismatch samples. The column "from" says where the figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-12-24 on a clean clone of commit f13be24. The table is printed by scripts/results_table.py from that run.
+Each row of the specification and of the project is listed with its limit and its worst figure at each corner, over the row's loads, supplies, temperatures or mismatch samples. The column "from" says where the figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-12-25 on a clean clone of commit 02cab43 with an empty HOME. The table is printed by scripts/results_table.py from that run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|
-| psr | <= -26 dB | -27.85 | -26.47 | -26.24 | -30.11 | extracted | met |
-| psr_hf | <= -15 dB | -12.08 | -12.48 | -11.97 | -12.97 | extracted | stretch, printed only |
-| undershoot | <= 120 mV | 117.1 | 98.26 | 131.1 | 141.6 | extracted | missed, listed open |
-| regulation | <= 12 mV | 0.5157 | 0.4049 | 0.3744 | 0.8299 | extracted | met |
-| vout_typical | <= 1 % | 0.1572 |  |  |  | extracted | met |
-| vout | <= 2 % | 0.1572 | 0.1189 | 0.1553 | 0.2171 | extracted | met |
-| vout_sigma | <= 8 mV | 3.858 |  |  |  | extracted | met |
-| phase_margin | >= 45 deg | 50.1 | 45 | 51.58 | 58.26 | extracted | met |
-| buffer_phase_margin | >= 45 deg | 63.66 | 70.62 | 63.32 | 66.74 | extracted | met |
-| tracking_phase_margin | >= 45 deg | 89.46 | 88.92 | 89.71 | 89.69 | extracted | met |
-| buffer_range | >= 50 % |  | 99.54 |  |  | schematic | met |
-| startup | <= 2 % | 0.4261 | 1.051 | 1.386 | 0.01336 | extracted | met |
+| psr | <= -26 dB | -27.8 | -26.43 | -26.1 | -29.99 | extracted | met |
+| psr_hf | <= -15 dB | -12.7 | -12.76 | -12.4 | -13.43 | extracted | stretch, printed only |
+| undershoot | <= 120 mV | 119.2 | 99.85 | 132.5 | 138.6 | extracted | missed, listed open |
+| regulation | <= 12 mV | 0.5155 | 0.4054 | 0.3743 | 0.828 | extracted | met |
+| vout_typical | <= 1 % | 0.1573 |  |  |  | extracted | met |
+| vout | <= 2 % | 0.1573 | 0.119 | 0.1553 | 0.2172 | extracted | met |
+| vout_sigma | <= 8 mV | 4.235 |  |  |  | extracted | met |
+| phase_margin | >= 45 deg | 52.6 | 46.25 | 53.35 | 59.2 | extracted | met |
+| buffer_phase_margin | >= 45 deg | 63.79 | 70.44 | 63.57 | 66.91 | extracted | met |
+| tracking_phase_margin | >= 45 deg | 89.46 | 88.92 | 89.72 | 89.69 | extracted | met |
+| buffer_range | >= 50 % |  | 99.55 |  |  | schematic | met |
+| startup | <= 2 % | 0.4271 | 1.045 | 1.379 | 0.006832 | extracted | met |
 | bias_startup | >= 90 % | 99.98 | 99.99 | 99.95 | 99.97 | extracted | met |
-| iq | <= 420 uA | 395.8 |  |  |  | extracted | met |
-| iq_low | <= 200 uA | 395.8 |  |  |  | extracted | stretch, printed only |
-| shutdown | <= 1 uA | 0.04101 |  |  |  | extracted | met |
-| model_agreement | <= 3 dB | 0.337 | 0.736 | 0.639 | 0.851 | model | met |
-| model_psr | <= -26 dB | -27.89 | -26.49 | -26.43 | -30.2 | model | met |
-| step_after_startup | <= 120 mV | 110.9 | 84.94 | 122.4 | 134.8 | extracted | missed, listed open |
-| psr_box | <= -26 dB | -24.51 | -22.21 | -22.21 | -25.83 | extracted | missed, listed open |
-| psr_mismatch | <= -26 dB | -26.01 | -25.14 | -24.96 | -28.14 | extracted | missed, listed open |
-| undershoot_mismatch | <= 120 mV | 125.1 | 105.9 | 138.1 | 149.5 | extracted | missed, listed open |
-| phase_margin_mismatch | >= 45 deg | 46 |  |  |  | extracted | met |
-| release_overshoot | <= 120 mV | 128.4 | 116.8 | 139.8 | 151.1 | extracted | missed, listed open |
-| release_settle | <= 28 mV | 0.099 | 0.103 | 0.132 | 0.158 | extracted | met |
-| step_settle | <= 5 mV | 0 | 0.001 | 0.001 | 0 | extracted | met |
-| startup_box | <= 2 % | 0.5098 | 1.386 | 1.386 | 0.109 | extracted | met |
-| startup_settle_box | <= 5 mV | 0.106 | 0.364 | 0.364 | 0.045 | extracted | met |
-| phase_margin_box | >= 45 deg | 42.81 | 45 | 45 | 41.09 | extracted | missed, listed open |
-| undershoot_box | <= 120 mV | 141.2 | 142.8 | 142.8 | 141.6 | extracted | missed, listed open |
-| model_error | <= 3 dB | 0.652 | 0.736 | 0.639 | 0.851 | model | met |
+| iq | <= 420 uA | 407.3 |  |  |  | extracted | met |
+| iq_low | <= 200 uA | 407.3 |  |  |  | extracted | stretch, printed only |
+| shutdown | <= 1 uA | 0.05171 |  |  |  | extracted | met |
+| model_agreement | <= 3 dB | 0.198 | 0.905 | 0.436 | 0.464 | model | met |
+| model_psr | <= -26 dB | -27.84 | -26.47 | -26.28 | -30.04 | model | met |
+| step_after_startup | <= 120 mV | 113.4 | 88.81 | 124.3 | 133.7 | extracted | missed, listed open |
+| psr_box | <= -26 dB | -21.85 | -17.11 | -17.11 | -26.83 | extracted | missed, listed open |
+| psr_mid | <= -26 dB | -27.45 | -22.59 | -25.83 | -31.68 | extracted | missed, listed open |
+| psr_mismatch | <= -26 dB | -26.33 | -25.25 | -25.08 | -28.3 | extracted | missed, listed open |
+| undershoot_mismatch | <= 120 mV | 124.1 | 105.2 | 137.1 | 143.8 | extracted | missed, listed open |
+| phase_margin_mismatch | >= 45 deg | 45.88 |  |  |  | extracted | met |
+| release_overshoot | <= 120 mV | 135.5 | 113.1 | 161.9 | 145.6 | extracted | missed, listed open |
+| release_settle | <= 28 mV | 25.37 | 30.47 | 28.13 | 27.65 | extracted | missed, listed open |
+| release_dip | <= 28 mV | 25.37 | 30.47 | 28.13 | 14.54 | extracted | missed, listed open |
+| step_after_release | <= 120 mV | 160.7 | 184.6 | 208 | 162.2 | extracted | missed, listed open |
+| step_settle | <= 5 mV | 0 | 0.001 | 0.001 | 0.001 | extracted | met |
+| startup_box | <= 2 % | 0.509 | 1.379 | 1.379 | 0.1101 | extracted | met |
+| startup_settle_box | <= 5 mV | 0.088 | 0.167 | 0.167 | 0.039 | extracted | met |
+| startup_peak | <= 2 % | 8.938 | 15.62 | 6.664 | 7.843 | extracted | missed, listed open |
+| startup_peak_box | <= 2 % | 14.77 | 15.62 | 15.62 | 11.79 | extracted | missed, listed open |
+| phase_margin_box | >= 45 deg | 44.2 | 46.25 | 46.25 | 42.47 | extracted | missed, listed open |
+| undershoot_box | <= 120 mV | 141.1 | 143.7 | 143.7 | 138.6 | extracted | missed, listed open |
+| model_error | <= 3 dB | 0.662 | 0.905 | 0.436 | 0.678 | model | met |
 
-The rows missed are open in signoff/pending with their attempts in doc/failures.rst. Supply rejection and phase margin are met at the four corners, with 0.24 dB to spare at ss_hot and 0.005 degrees at ss_cold, where the 10 MHz rejection and the margin are traded against each other through the buffer's divider capacitor. The load-step undershoot is met at tt and ss_cold and missed at ss_hot and ff_hot, and the release overshoot is met at ss_cold only. The release settles within 0.2 mV, the step within 1 uV peak-to-peak 10 us after it, and every start-up over the supply and temperature box within 1.4 %.
+The rows missed are open in signoff/pending with their attempts in doc/failures.rst. Supply rejection and phase margin are met at the four corners, with 0.10 dB to spare at ss_hot and 1.25 degrees at ss_cold, and the margin over mismatch by 0.88 degrees; the split divider's ratio (0.815) and the buffer's divider capacitor trade the 10 MHz rejection against the margin. The load-step undershoot is met at tt and ss_cold and missed at ss_hot and ff_hot, and the release overshoot is met at ss_cold only. The dip after a release is met at tt and ff_hot and misses by 2.5 mV at ss_cold. The step settles within 1 uV peak-to-peak 10 us after it and every start-up over the supply and temperature box settles within 1.4 %, but the peak on start-up and re-enable reaches 15.6 % at ss_cold and 0.1 mA and 6.7 to 9.8 % at 10 mA.
 
 ### Supply current
 
@@ -84,10 +89,10 @@ Supply current less the load, in uA, at both ends of the supply (dc bench, ldo_c
 
 | corner | 0.1 mA, 1.7 V | 0.1 mA, 1.95 V | 1 mA, 1.7 V | 1 mA, 1.95 V | 10 mA, 1.7 V | 10 mA, 1.95 V | EN low, 1.7 V | EN low, 1.95 V |
 |---|---|---|---|---|---|---|---|---|
-| tt | 451 | 604 | 410 | 559 | 372 | 463 | 0.0335 | 0.0555 |
-| ss_cold | 330 | 431 | 324 | 388 | 314 | 349 | 0.000298 | 0.000593 |
-| ss_hot | 443 | 552 | 397 | 523 | 343 | 438 | 0.0944 | 0.131 |
-| ff_hot | 643 | 730 | 591 | 727 | 495 | 651 | 6.88 | 10.1 |
+| tt | 466 | 618 | 423 | 575 | 382 | 478 | 0.042 | 0.0704 |
+| ss_cold | 336 | 445 | 330 | 400 | 320 | 355 | 0.000322 | 0.000658 |
+| ss_hot | 457 | 564 | 410 | 538 | 353 | 452 | 0.119 | 0.167 |
+| ff_hot | 662 | 746 | 611 | 745 | 514 | 673 | 8.42 | 12.3 |
 
 The supply current spreads about two to one over the corners because the constant-gm reference sets the bias currents' gm rather than their value, and it rises with the supply because M_PSR's DC current is about (vdd - vsns)/R_D. The current with EN low at ff_hot is mostly the fast section's leakage at L = 0.15 um; the shutdown limit applies at tt.
 
