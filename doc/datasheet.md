@@ -111,7 +111,7 @@ Output noise at 10 mA with the reference fed through 10 kOhm (noise bench, ldo_c
 
 ![psr](psr.png)
 
-Supply rejection at every corner and both loads, with ldo_core extracted, and the model's tones as markers (`make plots`). At 10 mA the rejection falls with frequency as the fast loop's gain falls and reaches the limit near 10 MHz. At 0.1 mA the rejection is -35 dB or better over the band: the hand-over between the two paths near the coupling corner shows no hump, because the slow section keeps its share at light load.
+Supply rejection at every corner and both loads, with ldo_core extracted, and the model's tones as markers (`make plots` on 02cab43). At 10 mA the rejection falls with frequency as the fast loop's gain falls and reaches the limit near 10 MHz. At 0.1 mA the rejection is -35 dB or better over the band: the hand-over between the two paths near the coupling corner shows no hump, because the slow section keeps its share at light load.
 
 ## Split ratio
 
@@ -123,7 +123,7 @@ The share of current follows from the gates. xb is 0.815 of gs, the buffer's gai
 
 ## Compensation
 
-The regulator has four feedback loops. The composite loop, measured by Tian's method between vsns and vout, is dominated by the output capacitor and crosses where the fast loop's transconductance (gm of the fast section times the FVF's gain A_x times the buffer's gain) meets 300 pF, near 50 to 85 MHz at 10 mA. The buffer's own loop runs at a gain of 1.5 and must be faster still, and its divider capacitor (XCF, 59 fF) lifts the gain above 20 MHz for the rejection at 10 MHz. XCF was set on the extracted core: at 10 mA the margin at ss_cold and the rejection at ss_hot trade about 3 degrees for 0.7 dB, and 5.28 um meets both, the margin at ss_cold by 0.005 degrees in the run above (doc/failures.rst, Margin on the extracted core).
+The regulator has four feedback loops. The composite loop, measured by Tian's method between vsns and vout, is dominated by the output capacitor and crosses where the fast loop's transconductance (gm of the fast section times the FVF's gain A_x times the buffer's gain) meets 300 pF, near 50 to 85 MHz at 10 mA. The buffer's own loop runs at a gain of 1.5 and must be faster still, and its divider capacitor (XCF, 59 fF) lifts the gain above 20 MHz for the rejection at 10 MHz. XCF was set on the extracted core: at 10 mA the margin at ss_cold and the rejection at ss_hot trade about 3 degrees for 0.7 dB, and 5.28 um meets both (doc/failures.rst, Margin on the extracted core). With the new paths the split divider was raised from 0.8 to 0.815, which lowers the fast section's share and holds the margin over mismatch; in the CI run of 02cab43 the margin at ss_cold is 46.25 degrees, over mismatch 45.88 degrees, and psr at ss_hot -26.10 dB (doc/failures.rst, Margin over mismatch with the new paths).
 
 The slow loop's error amplifier is a two-stage Miller design with 1.27 pF and a 58 kOhm zero resistor. Below the coupling corner it drives both gates, through gs and through the divider to xb, and above it the fast loop holds VOUT and the error amplifier works on the slow section alone. The zero near 2 MHz keeps the slow loop's phase through that hand-over. The trim loop integrates x against the lower of 0.815 of gs and 0.8 V on a 10 pF capacitor and moves vb through the common gate's replica. It only centres x, crosses under 1 kHz and never interacts with the others. Its margin is the locked row tracking_phase_margin, taken with the loop broken at vb.
 
@@ -131,42 +131,44 @@ A clamp on gs keeps the error amplifier off its rail: a 1/50 replica of the slow
 
 The droop source and the release sink load VOUT with 15 pF and 3 pF through the 1/gm of common-gate devices that carry 5 uA, and their output devices have no gain at rest, so they add capacitance to VOUT above about 1 MHz and nothing else to the loops. With them the margin at ss_cold and 10 mA rose from 45.005 to 45.2 degrees and psr at ss_hot from -26.24 to -26.46 dB (doc/failures.rst, Droop source and Release sink).
 
+The loops in the CI run of 02cab43, ldo_core extracted:
+
 | loop | bench | crossover over the corners | least margin |
 |---|---|---|---|
-| composite, 10 mA | loop | 55 to 72 MHz | 45.0 deg at ss_cold |
-| composite, 0.1 mA | loop | 3.0 to 4.3 MHz | 68.5 deg at ss_cold |
-| buffer | buffer_loop | above the composite crossover | 63.3 deg at ss_hot |
-| trim | tracking_loop | 70 Hz to 651 Hz | 88.9 deg at ss_cold |
+| composite, 10 mA | loop | 53 to 70 MHz | 46.2 deg at ss_cold |
+| composite, 0.1 mA | loop | 2.7 to 3.9 MHz | 65.5 deg at ss_cold |
+| buffer | buffer_loop | above the composite crossover | 63.6 deg at ss_hot |
+| trim | tracking_loop | 69 Hz to 653 Hz | 88.9 deg at ss_cold |
 
 ![loop_bode](loop_bode.png)
 
-The return ratio of the composite loop at tt (loop bench, ldo_core extracted).
+The return ratio of the composite loop at tt (loop bench, ldo_core extracted, `make plots` on 02cab43).
 
 ## Output capacitor
 
-The output capacitor is the dominant pole of every fast loop, so no external capacitor is needed and none may be added without a new stability check. It is 300 pF of MIM capacitance (sky130_fd_pr__cap_mim_m3_1) in 165 units of 30.15 x 30.15 um at 1.82 pF each, about 0.15 mm^2 of capacitor plate (spice/ldo_cout.spice, generated by scripts/gen_cout.py). 300 pF is set by the load step: the 10 mA step with a 5 ns edge must be held to 120 mV while the fast loop answers in a few nanoseconds, and the undershoot at tt is 113.6 mV.
+The output capacitor is the dominant pole of every fast loop, so no external capacitor is needed and none may be added without a new stability check. It is 300 pF of MIM capacitance (sky130_fd_pr__cap_mim_m3_1) in 165 units of 30.15 x 30.15 um at 1.82 pF each, about 0.15 mm^2 of capacitor plate (spice/ldo_cout.spice, generated by scripts/gen_cout.py). 300 pF is set by the load step: the 10 mA step with a 5 ns edge must be held to 120 mV while the fast loop answers in a few nanoseconds, and the undershoot at tt is 119.2 mV (CI run of 02cab43).
 
 ## Load step, release and start-up
 
 ![load_release](load_release.png)
 
-VOUT on the 0.1 to 10 mA step and on the 10 to 0.1 mA release, each with a 5 ns edge, at every corner (loadstep and release benches, ldo_core extracted). The curves were drawn before the droop source, the release sink and the delayed enable were added, and before the release bench began from a real step. The undershoot has a first minimum 7.5 to 8.5 ns after the edge, set by how fast the buffer pulls gf down, and then a plateau until the slow loop takes over. The droop source turns on about 10 ns after the edge and carries 1 to 6 mA, which lifts the plateau and carries a step that comes soon after a release, but it cannot reach the first minimum. On the release the pull-up turns the slow section off within about 10 ns and the clamp holds the error amplifier off its rail. As the error amplifier leaves the clamp VOUT dips by up to about 45 mV below its value near 1.6 us after the edge (ss_cold), and it is back within a millivolt before 5 us. At ss_cold the recovery from the step rings near 20 MHz for about 0.5 us while the fast section returns to its share; no row judges that interval, and step_settle reads the settled tail.
+VOUT on the 0.1 to 10 mA step and on the 10 to 0.1 mA release, each with a 5 ns edge, at every corner (loadstep and release benches, ldo_core extracted, `make plots` on 02cab43); the release comes 10 us after a real 0.1 to 10 mA step. The undershoot has a first minimum 7.5 to 8.5 ns after the edge, set by how fast the buffer pulls gf down, and then a plateau until the slow loop takes over. The droop source turns on about 10 ns after the edge and carries 1 to 6 mA, which lifts the plateau and carries a step that comes soon after a release, but it cannot reach the first minimum. On the release the pull-up turns the slow section off within about 10 ns and the clamp holds the error amplifier off its rail. VOUT stays over 1.4 V for about 1 us, because only the load discharges the output capacitor, and then dips under its value before the release by up to 30.5 mV (ss_cold) 1.4 to 1.8 us after the edge while the error amplifier leaves the clamp; it is back within a millivolt by 2.5 us. At ss_cold the recovery from the step still rings near 20 MHz by about 15 mVpp from 1.3 to 1.9 us while the fast section returns to its share, and at ff_hot VOUT rises about 33 mV over its value near 1.85 us; no row judges that interval, and step_settle reads the settled tail.
 
 ![startup](startup.png)
 
-VOUT during a 1 us supply ramp with resistive loads, and a 0.1 to 10 mA step at 20 us (startup bench, ldo_core extracted). The soft start (200 kOhm with 4.1 pF) lets VOUT follow the reference, and a switch shorts its resistor 3 to 6 us after EN rises, so it adds no noise once settled.
+VOUT during a 1 us supply ramp with resistive loads, and a 0.1 to 10 mA step at 20 us (startup bench, ldo_core extracted, `make plots` on 02cab43). The soft start (200 kOhm with 4.1 pF) lets VOUT follow the reference, and a switch shorts its resistor 3 to 6 us after EN rises, so it adds no noise once settled.
 
 ![startup_box](startup_box.png)
 
-The same start-up at 10 mA at both supply ends and both temperature ends, at tt and the slow and fast corners, drawn before the delayed enable was added. Before the bias is up VOUT follows the ramp to about 1 V and falls back. As the soft start brings the reference up, VOUT overshoots and settles by 5 us. The project rows startup_peak and startup_peak_box now judge the peak over the ramp and over re-enable with the supply up, and are open (signoff/pending).
+The same start-up at 10 mA at both supply ends and both temperature ends, at tt and the slow and fast corners (`make plots` on 02cab43). Before the bias is up VOUT follows the ramp to about 1 V and falls back. As the soft start brings the reference up and the core is enabled, VOUT overshoots to about 1.55 V near 3 to 3.5 us at -40 C and 1.95 V, and settles by 5 us. The project rows startup_peak and startup_peak_box now judge the peak over the ramp and over re-enable with the supply up, and are open (signoff/pending).
 
 ![spikes](spikes.png)
 
-Column-logic spikes: 2 mA pulses of 10 ns every 100 ns on a 0.1 mA load (spikes bench, ldo_core extracted, `make plots`). VOUT moves by 45.9, 40.2, 47.2 and 51.5 mV peak-to-peak at tt, ss_cold, ss_hot and ff_hot.
+Column-logic spikes: 2 mA pulses of 10 ns every 100 ns on a 0.1 mA load (spikes bench, ldo_core extracted, `make plots` on 02cab43). VOUT moves by 48.2, 43.3, 48.2 and 52.8 mV peak-to-peak at tt, ss_cold, ss_hot and ff_hot.
 
 ## Real-number model
 
-model/ldo_model.sv is a real-number SystemVerilog model with inputs vdd, iload and en and output vout. It writes the regulator's small-signal analysis (Modularizing the LDO to Optimize Performance Based on Application Design Constraints, Section 4.6) as state equations at a fixed 10 ps step: the error amplifier from vout to gs with its supply path, the FVF from vsns, vdd, vb and the injector gate to x, the coupling into xb as the high-pass from x through XCC plus the low-pass from 0.8 of gs, the buffer from xb to gf with its supply path, the trim OTA as an integrator on x against its reference, the injector gate's filter, each pass section's gm and gds at its operating point with a square law for large signals and a triode knee for dropout, the current that vsns draws, the output capacitor with the drain junctions returned to vdd, the gs clamp and the release pull-up as limits, the soft start and the enable.
+model/ldo_model.sv is a real-number SystemVerilog model with inputs vdd, iload and en and output vout. It writes the regulator's small-signal analysis (Modularizing the LDO to Optimize Performance Based on Application Design Constraints, Section 4.6) as state equations at a fixed 10 ps step: the error amplifier from vout to gs with its supply path, the FVF from vsns, vdd, vb and the injector gate to x, the coupling into xb as the high-pass from x through XCC plus the low-pass from the split divider's fraction of gs, the buffer from xb to gf with its supply path, the trim OTA as an integrator on x against its reference, the injector gate's filter, each pass section's gm and gds at its operating point with a square law for large signals and a triode knee for dropout, the current that vsns draws, the output capacitor with the drain junctions returned to vdd, the gs clamp and the release pull-up as limits, the soft start and the enable.
 
 Its parameters come from one command bench (`model` in signoff/letsplit.toml, model/bench.py) at each corner and load. The bench runs the regulator's operating point and .ac, then the block runs of model/blocks.sp. Each block is measured inside a whole regulator whose vout and vb sit on 1 F, so every loop is closed for DC at the regulator's own operating point while one input at a time gets the AC stimulus. Each transfer is fitted with real or complex poles and zeros under 320 MHz (model/fit.py) and written to params.svh. The model then runs 14 supply tones from 10 kHz to 10 MHz (model/tb_tones.sv, compiled by Verilator), and model/tones.py reads the rejection at each tone. The bench prints model.psr_db (the worst tone from 10 kHz to 10 MHz), model.psr_1mhz_error_db against the transistors' .ac, and the errors at 30 kHz, 100 kHz and 10 MHz, whose worst the project's row model_error holds to 3 dB.
 
