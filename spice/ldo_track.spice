@@ -2,7 +2,7 @@
 
 * split divider
 * xt is 0.815 of gs, so with the buffer's gain of 1.5 and its 50 mV tap offset gf sits about 0.22 gs + 50 mV above gs:
-* the slow section keeps about 50 uA at light load and ff 85 C, where a smaller share lets the slow loop ring at the hand-over;
+* the slow section keeps about 77 uA at light load and ff 85 C, where a smaller share lets the slow loop ring at the hand-over;
 * 0.815 rather than 0.8 lowers the fast section's share and holds the margin over mismatch (sweep in doc/failures.rst)
 XMTPN gs enp dtop vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with XMTPP opens the divider with EN low, when gs sits at vdd
 XMTPP gs enn dtop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes gs near vdd at ff 85 C light load

@@ -117,7 +117,7 @@ Supply rejection at every corner and both loads, with ldo_core extracted, and th
 
 The fast section is 400 um of the 1900 um total (21 %). The width was swept from 20 to 50 % of the total at tt under 100 mVpp supply ripple at 0.1, 1 and 10 MHz, with the total held (`make split`, doc/split_sweep.rst, on the schematic without wiring loads, before the fast path was coupled). No share clipped the fast section or its gate, so the width is set by the load step: 400 um sources the whole 10 mA step at ss -40 C with gf at 0.25 V and 0.3 V across it.
 
-The share of current follows from the gates. xb is 0.815 of gs, the buffer's gain is 1.5 and its tap current adds 50 mV, so at DC gf = 1.22 gs + 50 mV. The fast section carries 26 to 43 % of 10 mA over the corners, and the slow section keeps about 50 uA at 0.1 mA and ff_hot, where a smaller share lets the slow loop ring at the hand-over between the two paths (doc/failures.rst, Hand-over ringing at light load). After a load change the share returns with the coupling corner, within about 2 us.
+The share of current follows from the gates. xb is 0.815 of gs, the buffer's gain is 1.5 and its tap current adds 50 mV, so at DC gf = 1.22 gs + 50 mV. The fast section carries 24 to 40 % of 10 mA over the corners, and the slow section keeps about 77 uA at 0.1 mA and ff_hot (`make op` on 02cab43, schematic: operating_point and release_probe), where a smaller share lets the slow loop ring at the hand-over between the two paths (doc/failures.rst, Hand-over ringing at light load). After a load change the share returns with the coupling corner, within about 2 us.
 
 ![split_sweep](split_sweep.png)
 
