@@ -42,7 +42,7 @@ XCC zero gs sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF sets gbw near 5 MHz w
 * pulls out1 up, so XM7 holds gs there and the EA never rails after a load release
 XMCR dc gs vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.35 nf=3 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ 1/50 of the slow section
 XMCS dc ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 40 nA from the 5 uA diode: the clamp acts near 2 uA of slow section current while the slow loop starts
-XMCS2 dcs ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 60 nA more once the soft-start bypass closes: the clamp then acts near 5 uA, so gs winds up less after a release
+XMCS2 dcs ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 60 nA more once the soft-start bypass closes: the clamp then acts near 5 uA (it held the slow section at 12 to 20 uA at ff 85 C in a release, probe run, schematic), under the 77 uA that ff 85 C keeps at 0.1 mA, so gs winds up less after a release
 XMCSW dc sst dcs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ open until sst rises, because the stronger clamp lifts the re-enable peak
 XMCP out1 dc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts out1 over the 8 uA tail
 XMCOFF dc enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the clamp off with EN low

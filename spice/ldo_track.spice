@@ -7,7 +7,7 @@
 XMTPN gs enp dtop vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with XMTPP opens the divider with EN low, when gs sits at vdd
 XMTPP gs enn dtop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes gs near vdd at ff 85 C light load
 XRTP1 dtop xt vss sky130_fd_pr__res_high_po w=0.35 l=244 $ 227 kOhm, upper arm; sets the 0.815 ratio
-XRTP2 xt tapb vss sky130_fd_pr__res_high_po w=0.35 l=1076 $ 1 MOhm, lower arm; with XRISO 250 kOhm at xb sets the coupling corner with XCC
+XRTP2 xt tapb vss sky130_fd_pr__res_high_po w=0.35 l=1076 $ 1 MOhm, lower arm; with XRTP1 and XRISO about 235 kOhm at xb, which sets the coupling corner with XCC
 XMTPOFF tapb enp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ foot switch
 XMTPLOW xt enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ holds xt, xb and the buffer input at vss with EN low, so the coupling capacitor starts empty
 * the arms' poly capacitance stays behind XRISO, because x sees xb through XCC

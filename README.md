@@ -103,7 +103,7 @@ The ports are listed in the datasheet (Ports). ldo wraps ldo_loops, which brings
 | `make spectra` | buck-ripple and column-logic spectra on the model, writing doc/spectra.rst and doc/spectra.png |
 | `make model-check` | the model's self-checking testbench in Icarus at tt, part of `make test` |
 
-CI runs `.ci/run`, which checks the tools, prints signoff/pending and calls `make test`. The run of 02cab43 took about 48 minutes on 8 cores: about 17 in the model's testbench (Icarus, make model-check), 26 in the specification rows of signoff/letsplit.toml and 4.5 in its planted faults, and under 2 each in signoff/core.toml and the unit tests. The specification aims at 30 minutes; the model's testbench and the rows' transients are the stages that cost most.
+CI runs `.ci/run`, which checks the tools, prints signoff/pending and calls `make test`. The run of e234d59 on a clean clone took about 39 minutes on 8 cores (read from its logs' times): about 11 in the model's testbench (its block runs and Icarus, make model-check), 23 in the specification rows of signoff/letsplit.toml and 3.3 in its planted faults, and about 1 each in signoff/core.toml and the unit tests. The specification aims at 30 minutes; the model's testbench and the rows' transients are the stages that cost most.
 
 ## Tools
 

@@ -152,7 +152,7 @@ The output capacitor is the dominant pole of every fast loop, so no external cap
 
 ![load_release](load_release.png)
 
-VOUT on the 0.1 to 10 mA step and on the 10 to 0.1 mA release, each with a 5 ns edge, at every corner (loadstep and release benches, ldo_core extracted, `make plots` on 02cab43); the release comes 10 us after a real 0.1 to 10 mA step. The undershoot has a first minimum 7.5 to 8.5 ns after the edge, set by how fast the buffer pulls gf down, and then a plateau until the slow loop takes over. The droop source turns on about 10 ns after the edge and carries 1 to 6 mA, which lifts the plateau and carries a step that comes soon after a release, but it cannot reach the first minimum. On the release the pull-up turns the slow section off within about 10 ns and the clamp holds the error amplifier off its rail. VOUT stays over 1.4 V for about 1 us, because only the load discharges the output capacitor, and then dips under its value before the release by up to 30.5 mV (ss_cold) 1.4 to 1.8 us after the edge while the error amplifier leaves the clamp; it is back within a millivolt by 2.5 us. At ss_cold the recovery from the step still rings near 20 MHz by about 15 mVpp from 1.3 to 1.9 us while the fast section returns to its share, and at ff_hot VOUT rises about 33 mV over its value near 1.85 us; no row judges that interval, and step_settle reads the settled tail.
+VOUT on the 0.1 to 10 mA step and on the 10 to 0.1 mA release, each with a 5 ns edge, at every corner (loadstep and release benches, ldo_core extracted, `make plots` on 02cab43); the release comes 10 us after a real 0.1 to 10 mA step. The undershoot has a first minimum 7.5 to 8.5 ns after the edge, set by how fast the buffer pulls gf down, and then a plateau until the slow loop takes over. The droop source turns on about 10 ns after the edge and carries 1 to 6 mA, which lifts the plateau and carries a step that comes soon after a release, but it cannot reach the first minimum. On the release the pull-up turns the slow section off within about 10 ns and the clamp holds the error amplifier off its rail. VOUT stays over 1.4 V for about 1 us, because only the load discharges the output capacitor, and then dips under its value before the release by up to 30.5 mV (ss_cold) 1.4 to 1.8 us after the edge while the error amplifier leaves the clamp; it is back within 1 mV of its value before the release 3 us after the edge (vout_3u of the release bench, the CI run of 02cab43). At ss_cold the recovery from the step still rings near 20 MHz by about 15 mVpp from 1.3 to 1.9 us while the fast section returns to its share, and at ff_hot VOUT rises about 33 mV over its value near 1.85 us; no row judges that interval, and step_settle reads the settled tail.
 
 ![startup](startup.png)
 
