@@ -335,7 +335,7 @@ The plan was reviewed before any circuit was designed. Each line below is a fail
    * - F4
      - The release benches missed the dip after the peak: 46.6 mV at ss_cold 1.64 us after the edge.
      - serious
-     - release_settle now starts 1 us after the edge and release_dip reads the fall from the peak onward. Once the soft-start bypass has closed, the gs clamp acts near 5 uA instead of 2 uA, so gs winds up less while VOUT is over 1.4 V; the dip is 25.4, 30.5, 28.1 and 14.5 mV at tt, ss_cold, ss_hot and ff_hot (release bench, ldo_core extracted; doc/failures.rst, Dip after a release).
+     - release_settle now starts 1 us after the edge and release_dip reads the fall from the peak onward. Once the soft-start bypass has closed, the gs clamp acts near 5 uA instead of 2 uA, so gs winds up less while VOUT is over 1.4 V; the dip is 25.4, 30.5, 28.1 and 14.5 mV at tt, ss_cold, ss_hot and ff_hot (release bench, ldo_core extracted, CI run of 02cab43; doc/failures.rst, Dip after a release).
      - release_settle, release_dip (open)
    * - F5
      - The release row started from a settled 10 mA point, which hid 139 to 159 mV of overshoot after a real step.

@@ -81,7 +81,7 @@ Each row of the specification and of the project is listed with its limit and it
 | undershoot_box | <= 120 mV | 141.1 | 143.7 | 143.7 | 138.6 | extracted | missed, listed open |
 | model_error | <= 3 dB | 0.662 | 0.905 | 0.436 | 0.678 | model | met |
 
-The rows missed are open in signoff/pending with their attempts in doc/failures.rst. Supply rejection and phase margin are met at the four corners, with 0.10 dB to spare at ss_hot and 1.25 degrees at ss_cold, and the margin over mismatch by 0.88 degrees; the split divider's ratio (0.815) and the buffer's divider capacitor trade the 10 MHz rejection against the margin. The load-step undershoot is met at tt and ss_cold and missed at ss_hot and ff_hot, and the release overshoot is met at ss_cold only. The dip after a release is met at tt and ff_hot and misses by 2.5 mV at ss_cold. The step settles within 1 uV peak-to-peak 10 us after it and every start-up over the supply and temperature box settles within 1.4 %, but the peak on start-up and re-enable reaches 15.6 % at ss_cold and 0.1 mA and 6.7 to 9.8 % at 10 mA.
+The rows missed are open in signoff/pending with their attempts in doc/failures.rst. Supply rejection and phase margin are met at the four corners, with 0.10 dB to spare at ss_hot and 1.25 degrees at ss_cold, and the margin over mismatch by 0.88 degrees; the split divider's ratio (0.815) and the buffer's divider capacitor trade the 10 MHz rejection against the margin. The load-step undershoot is met at tt and ss_cold and missed at ss_hot and ff_hot, and the release overshoot is met at ss_cold only. The dip after a release is met at tt and ff_hot and misses by 2.5 mV at ss_cold and 0.1 mV at ss_hot. The step settles within 1 uV peak-to-peak 10 us after it and every start-up over the supply and temperature box settles within 1.4 %, but the peak on start-up and re-enable reaches 15.6 % at ss_cold and 0.1 mA and 6.7 to 9.8 % at 10 mA.
 
 ### Supply current
 
