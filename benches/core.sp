@@ -14,9 +14,9 @@ iload vout 0 {iload}
 vhold hold 0 1.4
 lhold hold vout 1k
 
-* xb as ldo_track loads it, 250 kOhm (XRISO and the split divider) to a level found below
+* xb as ldo_track loads it, 235 kOhm (XRISO and the split divider at 0.815) to a level found below
 vxb xbset 0 0.7
-rxb xbset xb 250k
+rxb xbset xb 235k
 
 * bias as ldo_bias gives it, gate references filtered as ldo_track filters vb and gpsr
 ibuf sup ib_buf 5u

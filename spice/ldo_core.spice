@@ -6,7 +6,7 @@
 xfvf vdd vss vsns x vbg vr ib_fvf ib_psr gpsr enp enn ldo_fvf
 
 * coupling
-* x reaches the buffer only above about 350 kHz, where XCC meets the 250 kOhm that ldo_track puts on xb;
+* x reaches the buffer only above about 380 kHz, where XCC meets the 235 kOhm that ldo_track puts on xb;
 * below it gf follows gs, so the fvf has no dc set point that can fight the slow loop
 XCC x xb sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 18 times the buffer input; bottom plate on xb, so x keeps its margin
 

@@ -1,6 +1,6 @@
 # Letsplit-ldo
 
-Letsplit-ldo is a 1.4 V, 10 mA low-dropout regulator for the analog rail of a CMOS image sensor's column readout, built on the SKY130 1.8 V devices. It runs from 1.7 to 1.95 V and -40 to 85 C into loads of 0.1 to 10 mA with 300 pF of MIM output capacitance, and its main figure is supply rejection of -26 dB or better from 10 kHz to 10 MHz. The PMOS pass device is split in two sections that share VOUT. A long-channel slow section, driven by a two-stage Miller error amplifier, sets the DC value. A minimum-length fast section, driven through a rail-to-rail buffer with a gain of 1.5 by a flipped-voltage-follower (FVF) stage, holds VOUT at high frequency with the output pole dominant. A supply-injection device (M_PSR) puts the supply ripple on the buffer input, so the fast gate follows the supply and the fast section's source-gate voltage stays still. M_PSR is sized so that the fast gate follows the supply by 1 + gds/gm of the fast section, about 1.15, rather than for 0 dB at the buffer input as the specification states, because the buffer has a gain of 1.5 (doc/design_review.rst, row 31). The FVF's output x reaches the buffer through a 1.8 pF capacitor, and the buffer's input takes its DC from 0.815 of the slow gate, so below about 350 kHz the fast gate follows the slow gate and the split between the sections is a static relation between the two gates. A slow trim loop only centres x. A clamp keeps the error amplifier off its rail after a load release, and a pull-up from the fast gate lifts the slow gate when the fast loop turns its section off. Two class-B paths (ldo_assist), off at every settled point, act on fast edges of VOUT: a droop source that sources VOUT when it falls and a release sink that sinks it when it rises, each a common gate that passes the charge of a capacitor on VOUT to the gate of its output device. The core is enabled 1.4 us after EN (ldo_delay), so the slow loop starts first behind the soft start.
+Letsplit-ldo is a 1.4 V, 10 mA low-dropout regulator for the analog rail of a CMOS image sensor's column readout, built on the SKY130 1.8 V devices. It runs from 1.7 to 1.95 V and -40 to 85 C into loads of 0.1 to 10 mA with 300 pF of MIM output capacitance, and its main figure is supply rejection of -26 dB or better from 10 kHz to 10 MHz. The PMOS pass device is split in two sections that share VOUT. A long-channel slow section, driven by a two-stage Miller error amplifier, sets the DC value. A minimum-length fast section, driven through a rail-to-rail buffer with a gain of 1.5 by a flipped-voltage-follower (FVF) stage, holds VOUT at high frequency with the output pole dominant. A supply-injection device (M_PSR) puts the supply ripple on the buffer input, so the fast gate follows the supply and the fast section's source-gate voltage stays still. M_PSR is sized so that the fast gate follows the supply by 1 + gds/gm of the fast section, about 1.15, rather than for 0 dB at the buffer input as the specification states, because the buffer has a gain of 1.5 (doc/design_review.rst, row 31). The FVF's output x reaches the buffer through a 1.8 pF capacitor, and the buffer's input takes its DC from 0.815 of the slow gate, so below about 380 kHz (1.8 pF with the 235 kOhm that the divider and XRISO put on xb) the fast gate follows the slow gate and the split between the sections is a static relation between the two gates. A slow trim loop only centres x. A clamp keeps the error amplifier off its rail after a load release, and a pull-up from the fast gate lifts the slow gate when the fast loop turns its section off. Two class-B paths (ldo_assist), off at every settled point, act on fast edges of VOUT: a droop source that sources VOUT when it falls and a release sink that sinks it when it rises, each a common gate that passes the charge of a capacitor on VOUT to the gate of its output device. The core is enabled 1.4 us after EN (ldo_delay), so the slow loop starts first behind the soft start.
 
 The fast-path core (buffer, FVF amplifier and fast section) is drawn, DRC-clean and LVS-matched, and the regulator's rows are simulated with it extracted. A real-number SystemVerilog model (model/ldo_model.sv) takes its parameters from block runs at each corner and agrees with the transistors' supply rejection within 1.5 dB. The reference manual is doc/datasheet.md. The IP has no logic: EN is a static pin on transistor inverters, so there is no RTL, logic testbench, reset test or OpenROAD flow.
 
