@@ -13,14 +13,14 @@ vdda vdda vdd 0
 iiba 0 iba {5u*en}
 vxa xsa 0 {xlow} pulse({xlow+0.3} {xlow} 20n 0.1n 0.1n 60n 200n)
 rxa xsa xa 11k
-xa vdda 0 xa gfa gfa iba enp enn ldo_buffer
+xa vdda 0 xa xsa gfa gfa iba enp enn ldo_buffer
 xpassa vout gfa vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=116 as=116 pd=846.4 ps=846.4
 
 * loops broken between gf and gfs, gf near 0.5 V and near 1.2 V
 iibb 0 ibb {5u*en}
 vxb xsb 0 {xlow}
 rxb xsb xb 11k
-xb vdd 0 xb gfsb gfb ibb enp enn ldo_buffer
+xb vdd 0 xb xsb gfsb gfb ibb enp enn ldo_buffer
 xpassb vout gfb vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=116 as=116 pd=846.4 ps=846.4
 lbreakb gfb gfsb 1e6
 cbreakb injectb gfsb 1
@@ -29,7 +29,7 @@ vinjectb injectb 0 dc 0 ac 1
 iibc 0 ibc {5u*en}
 vxc xsc 0 {xhigh}
 rxc xsc xc 11k
-xc vdd 0 xc gfsc gfc ibc enp enn ldo_buffer
+xc vdd 0 xc xsc gfsc gfc ibc enp enn ldo_buffer
 xpassc vout gfc vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=116 as=116 pd=846.4 ps=846.4
 lbreakc gfc gfsc 1e6
 cbreakc injectc gfsc 1

@@ -23,7 +23,7 @@ xbias vdb 0 enb enp enn ib_ea ib_buf ib_fvf ib_psr ldo_bias
 renb supb enb 1k
 vcm xs 0 0.6
 rx xs x 11k
-xdut vdb 0 x gf gf ib_buf enp enn ldo_buffer
+xdut vdb 0 x xs gf gf ib_buf enp enn ldo_buffer
 xpass vout gf vdb vdb sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=116 as=116 pd=846.4 ps=846.4
 vout vout 0 1.4
 

@@ -6,7 +6,7 @@
 vsup sup 0 {vdd}
 rsup sup vdd 0.2
 ren sup enp 1k
-xdut vdd 0 vout vout x gf gf vbg vr xb gpsr ib_buf ib_fvf ib_psr enp 0 ldo_core
+xdut vdd 0 vout vout x gf gf vbg vr xb xbset gpsr ib_buf ib_fvf ib_psr enp 0 ldo_core
 xcout vout 0 ldo_cout
 iload vout 0 {iload}
 

@@ -9,12 +9,14 @@ import devices  # noqa: E402
 from devices import snap  # noqa: E402
 
 # sizes and nets of spice/ldo_buffer.spice: kind, total w, l, nf, drain, gate, source
+# XM29 is an nfet in the pmos row, drawn with vdd as its source on the vdd bar
 MOS = {
     "XM1": ("nfet_01v8_lvt", 2, 0.5, 1, "up", "xb", "ntail"),
     "XM2": ("nfet_01v8_lvt", 2, 0.5, 1, "pmirror", "gfb", "ntail"),
     "XM3": ("pfet_01v8_lvt", 30, 0.35, 6, "down", "xb", "ptail"),
     "XM4": ("pfet_01v8_lvt", 30, 0.35, 6, "nmirror", "gfb", "ptail"),
     "XM5": ("nfet_01v8", 26, 1, 4, "ntail", "ib", "vss"),
+    "XM29": ("nfet_01v8", 0.42, 0.15, 1, "ptail", "xt", "vdd"),
     "XM6": ("pfet_01v8", 52, 1, 8, "ptail", "pbias", "vdd"),
     "XM7": ("nfet_01v8", 2, 1, 1, "ib", "ib", "vss"),
     "XM8": ("nfet_01v8", 2, 1, 1, "pbias", "ib", "vss"),
@@ -47,12 +49,13 @@ SEGMENT_MAX = 54.0
 
 # cap_mim_m3_1 w, l
 CAP = {
-    "XCF": (5.28, 5.28),
+    "XCF": (5.2, 5.2),
     "XCG": (2.85, 2.85),
 }
 
 # rows from left to right; the input pairs are drawn interdigitated
-PMOS_ROW = [("XM3", "XM4"), "XM6", "XM9", "XM24", "XM12", "XM13", "XM14", "XM23", "XM22", "XM18", "XM21"]
+PMOS_ROW = [("XM3", "XM4"), "XM29", "XM6", "XM9", "XM24", "XM12", "XM13", "XM14", "XM23", "XM22", "XM18",
+            "XM21"]
 NMOS_ROW = [("XM1", "XM2"), "XM5", "XM7", "XM8", "XM28", "XM15", "XM16", "XM17", "XM26", "XM27", "XM20",
             "XMTAP", "XMRG"]
 WITH_DUMMIES = {"XM5", "XM6", "XM7", "XM8", "XM12", "XM13", "XM14", "XM15", "XM16", "XM18", "XM20"}
@@ -64,12 +67,16 @@ WIRE = 0.4
 MET3_SPACE = 0.3
 CAPM_CLEAR = 1.34
 GFS_X = 43.5
-PORTS = ("xb", "ib", "enp", "enn")
+PORTS = ("xb", "xt", "ib", "enp", "enn")
 TERMINAL_NAMES = {"ib": "ib_buf"}
 
 
 def box(x1, y1, x2, y2):
     return db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+
+
+def device_polarity(name):
+    return devices.MOS_KINDS[MOS[name][0]][0]
 
 
 def diffusion_length(l, nf, dummies):
@@ -300,8 +307,9 @@ def row_parts(layout, row, polarity):
         else:
             kind, w, l, nf, drain, gate, source = MOS[entry]
             dummies = entry in WITH_DUMMIES
-            part = devices.mos(layout, entry.lower(), kind, w / nf, l, nf, dummies=dummies, taps=("top",),
-                               body_is_source=True)
+            own_body = device_polarity(entry) != polarity
+            part = devices.mos(layout, entry.lower(), kind, w / nf, l, nf, dummies=dummies,
+                               taps=("bottom",) if own_body else ("top",), body_is_source=not own_body)
             part.length = diffusion_length(l, nf, dummies)
             part.w = snap(w / nf)
             parts.append((entry, part, {"g": gate, "d": drain}))
@@ -373,8 +381,11 @@ def draw(layout, region, terminals):
     bar_left = vdd_devices[0][3]
     bar_right = vdd_devices[-1][3] + vdd_devices[-1][1].part.length
     vdd_bar = part.box("met1", bar_left, rail_p, bar_right, rail_p + 0.94)
-    bottoms = [item[1].bbox().bottom for item in vdd_devices]
-    part.box("nwell", bar_left - 0.18, min(bottoms), bar_right + 0.18, rail_p + 1.12)
+    pfets = [item for item in vdd_devices if device_polarity(item[0]) == "p"]
+    bottoms = [item[1].bbox().bottom for item in pfets]
+    well_left = pfets[0][3]
+    well_right = pfets[-1][3] + pfets[-1][1].part.length
+    part.box("nwell", well_left - 0.18, min(bottoms), well_right + 0.18, rail_p + 1.12)
 
     # gf leaves upwards from the drain access of the last pmos
     gf_pin = [pin for pin in p_pins if pin.net == "gf"][-1]

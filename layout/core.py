@@ -9,7 +9,7 @@ sys.path.insert(0, HERE)
 import devices  # noqa: E402
 import fast  # noqa: E402
 
-PORTS = ["vdd", "vss", "vsns", "vout", "x", "gf", "gfs", "vbg", "vr", "xb", "gpsr",
+PORTS = ["vdd", "vss", "vsns", "vout", "x", "gf", "gfs", "vbg", "vr", "xb", "xt", "gpsr",
          "ib_buf", "ib_fvf", "ib_psr", "enp", "enn"]
 PORT_LAYERS = ("met1", "met3", "met4")
 

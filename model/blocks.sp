@@ -118,7 +118,7 @@ vbg5 b5 0 dc {op_vb}
 vgf5 gf5 0 dc {op_gf} ac 1
 xbias5 d5 0 d5 enp5 enn5 iea5 ibuf5 ifvf5 ipsr5 ldo_bias
 vxb5 xb5 0 dc {op_xb}
-xcore5 d5 0 s5 o5 x5 gf5 gf5 b5 vr5 xb5 ipsr5 ibuf5 ifvf5 ipsr5 enp5 enn5 ldo_core
+xcore5 d5 0 s5 o5 x5 gf5 gf5 b5 vr5 xb5 xb5 ipsr5 ibuf5 ifvf5 ipsr5 enp5 enn5 ldo_core
 
 vdd6 d6 0 dc {op_vd}
 vsns6 s6 0 dc {op_vout}
@@ -127,7 +127,7 @@ vbg6 b6 0 dc {op_vb}
 vgf6 gf6 0 dc {op_gf}
 xbias6 d6 0 d6 enp6 enn6 iea6 ibuf6 ifvf6 ipsr6 ldo_bias
 vxb6 xb6 0 dc {op_xb}
-xcore6 d6 0 s6 o6 x6 gf6 gf6 b6 vr6 xb6 ipsr6 ibuf6 ifvf6 ipsr6 enp6 enn6 ldo_core
+xcore6 d6 0 s6 o6 x6 gf6 gf6 b6 vr6 xb6 xb6 ipsr6 ibuf6 ifvf6 ipsr6 enp6 enn6 ldo_core
 
 * slow section with its gate forced
 vdd7 d7 0 dc {op_vd}

@@ -14,8 +14,8 @@ xbias vdd vss en enp enn ib_ea ib_buf ib_fvf ib_psr ldo_bias
 xea vdd vss vref fb gs gf ib_ea enp enn ldo_ea
 xslow vdd gs vout ldo_pass_slow
 xdelay vdd vss enp enn enpd ennd ldo_delay
-xcore vdd vss vsns vout x gf gfs vbg vr xb gpsr ib_buf ib_fvf ib_psr enpd ennd ldo_core
-xtrack vdd vss x xref gs xb vr vb ib_fvf ib_psr gpsr enp enn ldo_track
+xcore vdd vss vsns vout x gf gfs vbg vr xb xt gpsr ib_buf ib_fvf ib_psr enpd ennd ldo_core
+xtrack vdd vss x xref gs xb xt vr vb ib_fvf ib_psr gpsr enp enn ldo_track
 xdivider vsns fb xref vss ldo_divider
 xcout vout vss ldo_cout
 xassist vdd vss vout gf gs ib_ea enp enn ennd ldo_assist
@@ -26,6 +26,7 @@ cw_fb fb vss 10f
 cw_vsns vsns vss 20f
 cw_vr vr vss 10f
 cw_xb xb vss 10f
+cw_xt xt vss 10f
 cw_gpsr gpsr vss 10f
 cw_xref xref vss 10f
 cw_enp enp vss 20f

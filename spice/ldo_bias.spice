@@ -35,6 +35,7 @@ XSV2 pv enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 
 * disable switches
 XSP pg enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size, only holds the gate node
+XSNS ns enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ XM2's channel charge pulls ns under vss as ng falls
 XSN ng enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size, only holds the gate node
 
 * start-up
@@ -42,5 +43,9 @@ XU1 sense enn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1
 XU2 sense ng vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XM1, sinks 10 times the pull-up once the core runs
 XU3 pg sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long enough to limit the kick
 XU4 sense enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size, holds sense low when disabled
+* XU5 holds sense for about 50 ns after EN rises, because XU1's channel draws its charge from sense as it forms
+XU5 sense ennu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRU enn ennu vss sky130_fd_pr__res_high_po w=0.35 l=538 $ 500 kOhm
+XCU ennu vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 88 fF, 45 ns with XRU
 
 .ends ldo_bias

@@ -1,4 +1,4 @@
-.subckt ldo_buffer vdd vss x gfs gf ib enp enn
+.subckt ldo_buffer vdd vss x xt gfs gf ib enp enn
 
 * input pairs
 XM1 up x ntail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low W/L caps the nmos gm for phase margin
@@ -9,6 +9,9 @@ XM4 nmirror gfb ptail ptail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=8.7 
 
 * tails
 XM5 ntail ib vss vss sky130_fd_pr__nfet_01v8 w=26 l=1 nf=4 ad=7.54 as=7.54 pd=54.32 ps=54.32 $ 13 x XM7 from the speed reference
+* on enable the pair's gates fall before XM6 conducts and drag its well, ptail, through their gate capacitance;
+* XM29 holds ptail a threshold under xt then, and is off in operation, where ptail sits a gate-source voltage over xb
+XM29 vdd xt ptail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ gate on xt, behind XRISO, so xb carries none of it
 XM6 ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8 ad=15.08 as=15.08 pd=108.64 ps=108.64 $ 13 x XM9, about 57 uA at tt, wide for 0.15 V headroom at ss_cold
 
 * bias
@@ -36,7 +39,7 @@ XMTAP gfb ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.4
 XRF gfs gfb vss sky130_fd_pr__res_high_po w=0.35 l=106 $ 100 kOhm
 XRG gfb gfr vss sky130_fd_pr__res_high_po w=0.35 l=215 $ 200 kOhm, about 5 uA from gf
 XMRG gfr enp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ opens the divider with EN low, when gf sits at vdd
-XCF gfs gfb sky130_fd_pr__cap_mim_m3_1 w=5.28 l=5.28 $ 59 fF against about 60 fF on gfb: the gain rises above 20 MHz for the 10 MHz rejection at ss 85 C, and the margin at ss -40 C sets how far
+XCF gfs gfb sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 57 fF against about 60 fF on gfb: the gain rises above 20 MHz for the 10 MHz rejection at ss 85 C, and the margin at ss -40 C sets how far
 XCG gfb vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ 18 fF; with the buffer input and 31 fF of drawn wiring it loads gfb with about 60 fF
 
 * enable

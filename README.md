@@ -75,7 +75,7 @@ The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-
 | undershoot_box | <= 120 mV | 141.1 | 143.7 | 143.7 | 138.6 | extracted | missed, listed open |
 | model_error | <= 3 dB | 0.662 | 0.905 | 0.436 | 0.678 | model | met |
 
-The project adds step_after_startup (a 0.1 to 10 mA step 20 us after the supply ramp, judged only from a settled VOUT), psr_box, psr_mismatch, undershoot_mismatch, phase_margin_mismatch, model_error (the model's worst error at 30 kHz, 100 kHz, 1 MHz and 10 MHz), release_overshoot, release_settle and release_dip (a 10 to 0.1 mA release with a 5 ns edge, 10 us after a 0.1 to 10 mA step: its peak, its largest error from 1 to 30 us after the edge, and its largest fall from the peak onward), step_after_release (the step 0.5, 1, 2 and 3 us after a release), startup_peak and startup_peak_box (the highest VOUT over the supply ramp and over re-enable with the supply up, at 0.1 and 10 mA), psr_mid (0.3, 1 and 3 mA; psr_box also runs these loads), step_settle (VOUT peak-to-peak over 1 us, 10 us after the step), startup_box and startup_settle_box (start-up at both supply and both temperature ends), phase_margin_box and undershoot_box. Two faults are planted in copies and caught in the same run: M_PSR at a tenth of its width fails model_psr, and the Miller capacitor on vdd fails phase_margin. The supply current at every corner is in the datasheet.
+The project adds step_after_startup (a 0.1 to 10 mA step 20 us after the supply ramp, judged only from a settled VOUT), psr_box, psr_mismatch, undershoot_mismatch, phase_margin_mismatch, model_error (the model's worst error at 30 kHz, 100 kHz, 1 MHz and 10 MHz), release_overshoot, release_settle and release_dip (a 10 to 0.1 mA release with a 5 ns edge, 10 us after a 0.1 to 10 mA step: its peak, its largest error from 1 to 30 us after the edge, and its largest fall from the peak onward), step_after_release (the step 0.5, 1, 2 and 3 us after a release), startup_peak and startup_peak_box (the highest VOUT over the supply ramp and over re-enable with the supply up, at 0.1 and 10 mA), device_voltage and device_voltage_ramp (the largest voltage across any two terminals of any transistor, limited to the kit's 1.95 V, over EN low for 0.2, 2 and 100 us and then high, and over the supply ramp, at 10 mA, 0.1 mA and no load), psr_mid (0.3, 1 and 3 mA; psr_box also runs these loads), step_settle (VOUT peak-to-peak over 1 us, 10 us after the step), startup_box and startup_settle_box (start-up at both supply and both temperature ends), phase_margin_box and undershoot_box. Two faults are planted in copies and caught in the same run: M_PSR at a tenth of its width fails model_psr, and the Miller capacitor on vdd fails phase_margin. The supply current at every corner is in the datasheet.
 
 signoff/core.toml judges ldo_core alone: zero DRC errors (KLayout deck and Magic), LVS match, extraction, and the buffer's closed-loop bandwidth from x to gf with the fast section as load held to 150 MHz (326, 288, 278 and 390 MHz at tt, ss_cold, ss_hot and ff_hot, extracted). The drawn core is 138.8 x 67.3 um with the coupling capacitor (doc/ldo_core_layout.png). A copy with the fast section drawn one finger short must fail LVS, and does.
 
@@ -87,7 +87,7 @@ The corners tt, ss_cold, ss_hot and ff_hot are defined in the datasheet (Operati
 
 ## Ports of `ldo`
 
-The ports are listed in the datasheet (Ports). ldo wraps ldo_loops, which brings out the buffer loop (gf and gfs) and the trim loop (vb and vbg) so the benches can break them. ldo_core's own ports add x (the FVF output), xb (the buffer input), gpsr (M_PSR's gate) and vr (the vb replica).
+The ports are listed in the datasheet (Ports). ldo wraps ldo_loops, which brings out the buffer loop (gf and gfs) and the trim loop (vb and vbg) so the benches can break them. ldo_core's own ports add x (the FVF output), xb (the buffer input), xt (the split divider's tap, which gates the buffer's tail clamp), gpsr (M_PSR's gate) and vr (the vb replica).
 
 ## Use
 
@@ -107,7 +107,7 @@ CI runs `.ci/run`, which checks the tools, prints signoff/pending and calls `mak
 
 ## Tools
 
-The project needs `signoff` (the sign-off command, installed on the machine), ngspice 45, Magic, Netgen and KLayout (used by signoff), Icarus Verilog and Verilator with g++ (the model), the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3.11 or newer with the klayout module, and GNU make; `make split`, `make plots` and `make spectra` also need matplotlib. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, which is the one list of what is unmet or not yet built.
+The project needs `signoff` (the sign-off command, installed on the machine), ngspice 45, Magic, Netgen and KLayout (used by signoff), Icarus Verilog and Verilator with g++ (the model), the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3.11 or newer with the klayout and numpy modules, and GNU make; `make split`, `make plots` and `make spectra` also need matplotlib. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, which is the one list of what is unmet or not yet built.
 
 ## Files
 
@@ -115,9 +115,9 @@ The project needs `signoff` (the sign-off command, installed on the machine), ng
 |---|---|
 | model/ | the real-number model, its testbenches, and the command bench that extracts its parameters and compares it with the transistors |
 | spice/ | one block a file; ldo.spice is the top level, ldo_cout.spice is generated by scripts/gen_cout.py |
-| benches/ | one ngspice deck a bench; measure_psr.inc, measure_droop.inc, measure_settle.inc and tian.inc are the measurements that several benches include |
+| benches/ | one ngspice deck a bench; measure_psr.inc, measure_droop.inc, measure_settle.inc, measure_stress.inc and tian.inc are the measurements that several benches include |
 | layout/ | the klayout.db scripts that draw ldo_core, with their own README |
 | signoff/ | letsplit.toml, the locked limits copy, core.toml, pending |
-| scripts/ | the loop-crossing measurement, the capacitor generator, the split sweep, the crossings run and the results table |
+| scripts/ | the loop-crossing measurement, the device voltage measurement, the capacitor generator, the split sweep, the crossings run and the results table |
 | tests/ | unit tests of the project's measurements and scripts, synthetic networks in tests/cases, the layout fault in tests/faults |
 | doc/ | datasheet, design review, design failures, split sweep, crossings table, spectra, curves and layout picture |

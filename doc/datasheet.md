@@ -34,7 +34,7 @@ The sign-off corners are these, and every table below refers to them by name:
 | vdd | supply | 1.7 to 1.95 V, also the source of both pass sections |
 | vss | ground |  |
 | vref | input | 0.9 V reference |
-| en | input | 1.8 V CMOS level; low turns every bias off, pulls both pass gates to vdd and discharges the soft start |
+| en | input | 1.8 V CMOS level; low turns every bias off, pulls both pass gates to vdd, discharges the soft start and ties the droop source's and release sink's capacitors to vout |
 | vout | output | force side: pass drains and the output capacitor |
 | vsns | input | sense side: divider top and FVF source; tied to vout at the load |
 
@@ -123,7 +123,7 @@ The share of current follows from the gates. xb is 0.815 of gs, the buffer's gai
 
 ## Compensation
 
-The regulator has four feedback loops. The composite loop, measured by Tian's method between vsns and vout, is dominated by the output capacitor and crosses where the fast loop's transconductance (gm of the fast section times the FVF's gain A_x times the buffer's gain) meets 300 pF, near 50 to 85 MHz at 10 mA. The buffer's own loop runs at a gain of 1.5 and must be faster still, and its divider capacitor (XCF, 59 fF) lifts the gain above 20 MHz for the rejection at 10 MHz. XCF was set on the extracted core: at 10 mA the margin at ss_cold and the rejection at ss_hot trade about 3 degrees for 0.7 dB, and 5.28 um meets both (doc/failures.rst, Margin on the extracted core). With the new paths the split divider was raised from 0.8 to 0.815, which lowers the fast section's share and holds the margin over mismatch; in the CI run of 02cab43 the margin at ss_cold is 46.25 degrees, over mismatch 45.88 degrees, and psr at ss_hot -26.10 dB (doc/failures.rst, Margin over mismatch with the new paths).
+The regulator has four feedback loops. The composite loop, measured by Tian's method between vsns and vout, is dominated by the output capacitor and crosses where the fast loop's transconductance (gm of the fast section times the FVF's gain A_x times the buffer's gain) meets 300 pF, near 50 to 85 MHz at 10 mA. The buffer's own loop runs at a gain of 1.5 and must be faster still, and its divider capacitor (XCF, 57 fF) lifts the gain above 20 MHz for the rejection at 10 MHz. XCF is set on the extracted core: at 10 mA the margin at ss_cold and the rejection at ss_hot trade about 3 degrees for 0.7 dB, and 5.2 um meets both with the track that the buffer's tail clamp added (Design failures, Margin on the extracted core, and Transistors beyond 1.95 V with EN low and on enable). With the new paths the split divider was raised from 0.8 to 0.815, which lowers the fast section's share and holds the margin over mismatch; in the CI run of 02cab43 the margin at ss_cold is 46.25 degrees, over mismatch 45.88 degrees, and psr at ss_hot -26.10 dB (doc/failures.rst, Margin over mismatch with the new paths).
 
 The slow loop's error amplifier is a two-stage Miller design with 1.27 pF and a 58 kOhm zero resistor. Below the coupling corner it drives both gates, through gs and through the divider to xb, and above it the fast loop holds VOUT and the error amplifier works on the slow section alone. The zero near 2 MHz keeps the slow loop's phase through that hand-over. The trim loop integrates x against the lower of 0.815 of gs and 0.8 V on a 10 pF capacitor and moves vb through the common gate's replica. It only centres x, crosses under 1 kHz and never interacts with the others. Its margin is the locked row tracking_phase_margin, taken with the loop broken at vb.
 

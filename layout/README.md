@@ -13,7 +13,7 @@ All coordinates are in um on a 5 nm grid, and the database unit is 1 nm.
 
 ## Top cell
 
-ldo_core is 138.81 x 67.20 um (9328 um^2). core.py places the fast section at the origin and each other part in a region of its own, then labels the ports. A part is the module layout/NAME.py with a function `draw(layout, region, terminals)` that returns a `devices.Part` drawn in ldo_core's coordinates. `terminals` holds the terminals of the parts placed before it, keyed by net name, so the part can run its own wires to them. core.py stops with an error when a part leaves its region. A module that is not written yet leaves its region empty.
+ldo_core is 138.81 x 68.00 um (9439 um^2). core.py places the fast section at the origin and each other part in a region of its own, then labels the ports. A part is the module layout/NAME.py with a function `draw(layout, region, terminals)` that returns a `devices.Part` drawn in ldo_core's coordinates. `terminals` holds the terminals of the parts placed before it, keyed by net name, so the part can run its own wires to them. core.py stops with an error when a part leaves its region. A module that is not written yet leaves its region empty.
 
 | part | module | region (x1, y1, x2, y2) | contents |
 |---|---|---|---|
@@ -26,7 +26,7 @@ The buffer lies below the fast section so that it can reach both gf at the left 
 
 Each port of ldo_core is labelled on the first terminal of that name, in the order fast, buffer, fvf, coupling, that lies on met1, met3 or met4. A part names its terminals after the nets of spice/ldo_core.spice. Wires that a part runs to earlier parts leave its region, so they come as a separate cell (`links`) that core.py places without the region check. Each part keeps its device sizes in one table at its top, as in the netlist, and computes the placement from the drawn extents, so a size change is an edit to the table and to the netlist, which LVS holds together.
 
-The buffer has a row of PMOS over a channel of met2 tracks, one per net, over a row of NMOS, with the input pairs interdigitated with end dummies, the mirrors side by side with dummies, the divider as six 0.35 um segments side by side and the divider capacitors beside it. The FVF has a PMOS row (the common gate beside its vb replica in one vsns well, M_PSR in its own well beside the XMPR replica, R_x and R_D interleaved as 0.69 um segments, the enable switch in the vdd well) over an NMOS mirror row with the sink beside the bias diode. Three met1 lanes between the rows take vbg, gpsr (the gate of M_PSR) and ib_psr (the gate and drain of XMPR) to ports at the left edge. Matched devices use equal finger widths, so the drawn finger count can differ from nf in the netlist, which LVS does not compare.
+The buffer has a row of PMOS over a channel of met2 tracks, one per net, over a row of NMOS, with the input pairs interdigitated with end dummies, the mirrors side by side with dummies, the divider as six 0.35 um segments side by side and the divider capacitors beside it. The clamp XM29, an nfet_01v8, sits in the PMOS row between the input pair and the tail, outside the n-well, with its vdd terminal drawn as the source on the vdd bar. Its ptap below the gate has no metal and reaches vss through the substrate and the NMOS row's taps. The FVF has a PMOS row (the common gate beside its vb replica in one vsns well, M_PSR in its own well beside the XMPR replica, R_x and R_D interleaved as 0.69 um segments, the enable switch in the vdd well) over an NMOS mirror row with the sink beside the bias diode. Three met1 lanes between the rows take vbg, gpsr (the gate of M_PSR) and ib_psr (the gate and drain of XMPR) to ports at the left edge. Matched devices use equal finger widths, so the drawn finger count can differ from nf in the netlist, which LVS does not compare.
 
 ## Fast section
 
