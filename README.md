@@ -4,7 +4,7 @@ Letsplit-ldo is a 1.4 V, 10 mA low-dropout regulator for the analog rail of a CM
 
 The fast-path core (buffer, FVF amplifier and fast section) is drawn, DRC-clean and LVS-matched, and the regulator's rows are simulated with it extracted. A real-number SystemVerilog model (model/ldo_model.sv) takes its parameters from block runs at each corner and agrees with the transistors' supply rejection within 1.5 dB. The reference manual is doc/datasheet.md. The IP has no logic: EN is a static pin on transistor inverters, so there is no RTL, logic testbench, reset test or OpenROAD flow.
 
-The design is not signed off. Supply rejection, phase margin, regulation, accuracy, start-up, quiescent current and the model's rows are met at the four sign-off corners, rejection with 0.24 dB to spare at ss_hot and the margin with 0.005 degrees at ss_cold. After a load release VOUT settles within 0.2 mV, after the load step within 1 uV peak-to-peak, and every start-up over the supply and temperature box within 1.4 %. The undershoot and the step after start-up at ss_hot and ff_hot, the release overshoot, and the project's rows over supply, temperature and mismatch are still missed (see Results and signoff/pending).
+The design is not signed off. Supply rejection, phase margin, regulation, accuracy, start-up, quiescent current and the model's rows are met at the four sign-off corners, rejection with 0.08 dB to spare at ss_hot and the margin with 1.27 degrees at ss_cold. Every transistor stays within the kit's 1.95 V with EN low, over EN pulses and over the supply ramp at tt, ss_cold and ss_hot, and not at ff_hot, whose 1.95 V supply leaves no room for the kicks of the enable edges. After a load release VOUT settles within 0.2 mV, after the load step within 1 uV peak-to-peak, and every start-up over the supply and temperature box within 1.4 %. The undershoot and the step after start-up at ss_hot and ff_hot, the release overshoot, the margin over mismatch, and the project's rows over supply, temperature and mismatch are still missed (see Results and signoff/pending).
 
 ## Block diagram
 
@@ -34,50 +34,52 @@ en─┤ldo_bias├ib─┤ ldo_ea   ├── gs ─┬──┤ ldo_fvf      x
 
 ## Results
 
-The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-12-25 on a clean clone of commit 02cab43 with an empty HOME. The column "from" says where each figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. Each cell is the worst over the row's loads, supplies, temperatures or samples at that corner. The table is printed by `scripts/results_table.py` from the run's spec/values.csv, with each row's status as signoff gave it; a missed row stands in signoff/pending with its reason.
+The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-12-25 on a clean clone of commit 6c7b749 with an empty HOME. The column "from" says where each figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. Each cell is the worst over the row's loads, supplies, temperatures or samples at that corner. The table is printed by `scripts/results_table.py` from the run's spec/values.csv, with each row's status as signoff gave it; a missed row stands in signoff/pending with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|
-| psr | <= -26 dB | -27.8 | -26.43 | -26.1 | -29.99 | extracted | met |
-| psr_hf | <= -15 dB | -12.7 | -12.76 | -12.4 | -13.43 | extracted | stretch, printed only |
-| undershoot | <= 120 mV | 119.2 | 99.85 | 132.5 | 138.6 | extracted | missed, listed open |
+| psr | <= -26 dB | -27.9 | -26.51 | -26.08 | -30.04 | extracted | met |
+| psr_hf | <= -15 dB | -12.71 | -12.77 | -12.4 | -13.48 | extracted | stretch, printed only |
+| undershoot | <= 120 mV | 119.4 | 99.94 | 132.7 | 139 | extracted | missed, listed open |
 | regulation | <= 12 mV | 0.5155 | 0.4054 | 0.3743 | 0.828 | extracted | met |
 | vout_typical | <= 1 % | 0.1573 |  |  |  | extracted | met |
 | vout | <= 2 % | 0.1573 | 0.119 | 0.1553 | 0.2172 | extracted | met |
-| vout_sigma | <= 8 mV | 4.235 |  |  |  | extracted | met |
-| phase_margin | >= 45 deg | 52.6 | 46.25 | 53.35 | 59.2 | extracted | met |
-| buffer_phase_margin | >= 45 deg | 63.79 | 70.44 | 63.57 | 66.91 | extracted | met |
-| tracking_phase_margin | >= 45 deg | 89.46 | 88.92 | 89.72 | 89.69 | extracted | met |
+| vout_sigma | <= 8 mV | 3.521 |  |  |  | extracted | met |
+| phase_margin | >= 45 deg | 52.79 | 46.27 | 53.48 | 59.46 | extracted | met |
+| buffer_phase_margin | >= 45 deg | 64.09 | 70.44 | 63.88 | 67.14 | extracted | met |
+| tracking_phase_margin | >= 45 deg | 87.45 | 86.64 | 87.86 | 88.18 | extracted | met |
 | buffer_range | >= 50 % |  | 99.55 |  |  | schematic | met |
-| startup | <= 2 % | 0.4271 | 1.045 | 1.379 | 0.006832 | extracted | met |
-| bias_startup | >= 90 % | 99.98 | 99.99 | 99.95 | 99.97 | extracted | met |
+| startup | <= 2 % | 0.4272 | 1.045 | 1.381 | 0.006831 | extracted | met |
+| bias_startup | >= 90 % | 99.97 | 100 | 99.94 | 99.96 | extracted | met |
 | iq | <= 420 uA | 407.3 |  |  |  | extracted | met |
 | iq_low | <= 200 uA | 407.3 |  |  |  | extracted | stretch, printed only |
-| shutdown | <= 1 uA | 0.05171 |  |  |  | extracted | met |
-| model_agreement | <= 3 dB | 0.198 | 0.905 | 0.436 | 0.464 | model | met |
-| model_psr | <= -26 dB | -27.84 | -26.47 | -26.28 | -30.04 | model | met |
-| step_after_startup | <= 120 mV | 113.4 | 88.81 | 124.3 | 133.7 | extracted | missed, listed open |
-| psr_box | <= -26 dB | -21.85 | -17.11 | -17.11 | -26.83 | extracted | missed, listed open |
-| psr_mid | <= -26 dB | -27.45 | -22.59 | -25.83 | -31.68 | extracted | missed, listed open |
-| psr_mismatch | <= -26 dB | -26.33 | -25.25 | -25.08 | -28.3 | extracted | missed, listed open |
-| undershoot_mismatch | <= 120 mV | 124.1 | 105.2 | 137.1 | 143.8 | extracted | missed, listed open |
-| phase_margin_mismatch | >= 45 deg | 45.88 |  |  |  | extracted | met |
-| release_overshoot | <= 120 mV | 135.5 | 113.1 | 161.9 | 145.6 | extracted | missed, listed open |
-| release_settle | <= 28 mV | 25.37 | 30.47 | 28.13 | 27.65 | extracted | missed, listed open |
-| release_dip | <= 28 mV | 25.37 | 30.47 | 28.13 | 14.54 | extracted | missed, listed open |
-| step_after_release | <= 120 mV | 160.7 | 184.6 | 208 | 162.2 | extracted | missed, listed open |
+| shutdown | <= 1 uA | 0.05179 |  |  |  | extracted | met |
+| model_agreement | <= 3 dB | 1.704 | 1.066 | 0.473 | 0.727 | model | met |
+| model_psr | <= -26 dB | -27.88 | -26.54 | -26.21 | -29.98 | model | met |
+| device_voltage | <= 1.95 V | 1.919 | 1.798 | 1.81 | 2.069 | extracted | missed, listed open |
+| device_voltage_ramp | <= 1.95 V | 1.927 | 1.766 | 1.799 | 2.032 | extracted | missed, listed open |
+| step_after_startup | <= 120 mV | 113.5 | 88.92 | 124.4 | 133.9 | extracted | missed, listed open |
+| psr_box | <= -26 dB | -21.87 | -17.1 | -17.1 | -26.71 | extracted | missed, listed open |
+| psr_mid | <= -26 dB | -27.54 | -22.64 | -25.84 | -31.56 | extracted | missed, listed open |
+| psr_mismatch | <= -26 dB | -26.81 | -25.15 | -24.79 | -28.52 | extracted | missed, listed open |
+| undershoot_mismatch | <= 120 mV | 126.7 | 108 | 139.3 | 143.5 | extracted | missed, listed open |
+| phase_margin_mismatch | >= 45 deg | 43.51 |  |  |  | extracted | missed, listed open |
+| release_overshoot | <= 120 mV | 136.2 | 113.2 | 162.3 | 146.1 | extracted | missed, listed open |
+| release_settle | <= 28 mV | 25.34 | 30.55 | 28.14 | 27.86 | extracted | missed, listed open |
+| release_dip | <= 28 mV | 25.34 | 30.55 | 28.14 | 14.59 | extracted | missed, listed open |
+| step_after_release | <= 120 mV | 160.8 | 184.5 | 207.9 | 162.9 | extracted | missed, listed open |
 | step_settle | <= 5 mV | 0 | 0.001 | 0.001 | 0.001 | extracted | met |
-| startup_box | <= 2 % | 0.509 | 1.379 | 1.379 | 0.1101 | extracted | met |
-| startup_settle_box | <= 5 mV | 0.088 | 0.167 | 0.167 | 0.039 | extracted | met |
-| startup_peak | <= 2 % | 8.938 | 15.62 | 6.664 | 7.843 | extracted | missed, listed open |
-| startup_peak_box | <= 2 % | 14.77 | 15.62 | 15.62 | 11.79 | extracted | missed, listed open |
-| phase_margin_box | >= 45 deg | 44.2 | 46.25 | 46.25 | 42.47 | extracted | missed, listed open |
-| undershoot_box | <= 120 mV | 141.1 | 143.7 | 143.7 | 138.6 | extracted | missed, listed open |
-| model_error | <= 3 dB | 0.662 | 0.905 | 0.436 | 0.678 | model | met |
+| startup_box | <= 2 % | 0.5093 | 1.381 | 1.381 | 0.1101 | extracted | met |
+| startup_settle_box | <= 5 mV | 0.088 | 0.164 | 0.164 | 0.039 | extracted | met |
+| startup_peak | <= 2 % | 8.992 | 9.87 | 6.792 | 7.979 | extracted | missed, listed open |
+| startup_peak_box | <= 2 % | 10.04 | 11.64 | 11.64 | 9.092 | extracted | missed, listed open |
+| phase_margin_box | >= 45 deg | 44.24 | 46.27 | 46.27 | 42.48 | extracted | missed, listed open |
+| undershoot_box | <= 120 mV | 141.3 | 143.9 | 143.9 | 139 | extracted | missed, listed open |
+| model_error | <= 3 dB | 1.704 | 1.066 | 0.612 | 0.901 | model | met |
 
 The project adds step_after_startup (a 0.1 to 10 mA step 20 us after the supply ramp, judged only from a settled VOUT), psr_box, psr_mismatch, undershoot_mismatch, phase_margin_mismatch, model_error (the model's worst error at 30 kHz, 100 kHz, 1 MHz and 10 MHz), release_overshoot, release_settle and release_dip (a 10 to 0.1 mA release with a 5 ns edge, 10 us after a 0.1 to 10 mA step: its peak, its largest error from 1 to 30 us after the edge, and its largest fall from the peak onward), step_after_release (the step 0.5, 1, 2 and 3 us after a release), startup_peak and startup_peak_box (the highest VOUT over the supply ramp and over re-enable with the supply up, at 0.1 and 10 mA), device_voltage and device_voltage_ramp (the largest voltage across any two terminals of any transistor, limited to the kit's 1.95 V, over EN low for 0.2, 2 and 100 us and then high, and over the supply ramp, at 10 mA, 0.1 mA and no load), psr_mid (0.3, 1 and 3 mA; psr_box also runs these loads), step_settle (VOUT peak-to-peak over 1 us, 10 us after the step), startup_box and startup_settle_box (start-up at both supply and both temperature ends), phase_margin_box and undershoot_box. Two faults are planted in copies and caught in the same run: M_PSR at a tenth of its width fails model_psr, and the Miller capacitor on vdd fails phase_margin. The supply current at every corner is in the datasheet.
 
-signoff/core.toml judges ldo_core alone: zero DRC errors (KLayout deck and Magic), LVS match, extraction, and the buffer's closed-loop bandwidth from x to gf with the fast section as load held to 150 MHz (326, 288, 278 and 390 MHz at tt, ss_cold, ss_hot and ff_hot, extracted). The drawn core is 138.8 x 67.3 um with the coupling capacitor (doc/ldo_core_layout.png). A copy with the fast section drawn one finger short must fail LVS, and does.
+signoff/core.toml judges ldo_core alone: zero DRC errors (KLayout deck and Magic), LVS match, extraction, and the buffer's closed-loop bandwidth from x to gf with the fast section as load held to 150 MHz (326.7, 286.6, 277.6 and 390.6 MHz at tt, ss_cold, ss_hot and ff_hot, extracted, in `signoff run signoff/core.toml` on the circuit of 6c7b749). The drawn core is 138.8 x 68.0 um with the coupling capacitor (doc/ldo_core_layout.png). A copy with the fast section drawn one finger short must fail LVS, and does.
 
 The split ratio was swept under 100 mVpp supply ripple (`make split`, doc/split_sweep.rst, on the schematic without wiring loads, because the sweep changes the drawn fast width, and before the fast path was coupled). No share from 20 to 50 % of the pass width clipped the fast section, and the 400 um fast section over the 1500 um slow one (21 %) is kept, because the fast width is set by the 10 mA step at ss -40 C.
 

@@ -40,48 +40,50 @@ The sign-off corners are these, and every table below refers to them by name:
 
 ## Electrical characteristics
 
-Each row of the specification and of the project is listed with its limit and its worst figure at each corner, over the row's loads, supplies, temperatures or mismatch samples. The column "from" says where the figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-12-25 on a clean clone of commit 02cab43 with an empty HOME. The table is printed by scripts/results_table.py from that run.
+Each row of the specification and of the project is listed with its limit and its worst figure at each corner, over the row's loads, supplies, temperatures or mismatch samples. The column "from" says where the figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-12-25 on a clean clone of commit 6c7b749 with an empty HOME. The table is printed by scripts/results_table.py from that run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|
-| psr | <= -26 dB | -27.8 | -26.43 | -26.1 | -29.99 | extracted | met |
-| psr_hf | <= -15 dB | -12.7 | -12.76 | -12.4 | -13.43 | extracted | stretch, printed only |
-| undershoot | <= 120 mV | 119.2 | 99.85 | 132.5 | 138.6 | extracted | missed, listed open |
+| psr | <= -26 dB | -27.9 | -26.51 | -26.08 | -30.04 | extracted | met |
+| psr_hf | <= -15 dB | -12.71 | -12.77 | -12.4 | -13.48 | extracted | stretch, printed only |
+| undershoot | <= 120 mV | 119.4 | 99.94 | 132.7 | 139 | extracted | missed, listed open |
 | regulation | <= 12 mV | 0.5155 | 0.4054 | 0.3743 | 0.828 | extracted | met |
 | vout_typical | <= 1 % | 0.1573 |  |  |  | extracted | met |
 | vout | <= 2 % | 0.1573 | 0.119 | 0.1553 | 0.2172 | extracted | met |
-| vout_sigma | <= 8 mV | 4.235 |  |  |  | extracted | met |
-| phase_margin | >= 45 deg | 52.6 | 46.25 | 53.35 | 59.2 | extracted | met |
-| buffer_phase_margin | >= 45 deg | 63.79 | 70.44 | 63.57 | 66.91 | extracted | met |
-| tracking_phase_margin | >= 45 deg | 89.46 | 88.92 | 89.72 | 89.69 | extracted | met |
+| vout_sigma | <= 8 mV | 3.521 |  |  |  | extracted | met |
+| phase_margin | >= 45 deg | 52.79 | 46.27 | 53.48 | 59.46 | extracted | met |
+| buffer_phase_margin | >= 45 deg | 64.09 | 70.44 | 63.88 | 67.14 | extracted | met |
+| tracking_phase_margin | >= 45 deg | 87.45 | 86.64 | 87.86 | 88.18 | extracted | met |
 | buffer_range | >= 50 % |  | 99.55 |  |  | schematic | met |
-| startup | <= 2 % | 0.4271 | 1.045 | 1.379 | 0.006832 | extracted | met |
-| bias_startup | >= 90 % | 99.98 | 99.99 | 99.95 | 99.97 | extracted | met |
+| startup | <= 2 % | 0.4272 | 1.045 | 1.381 | 0.006831 | extracted | met |
+| bias_startup | >= 90 % | 99.97 | 100 | 99.94 | 99.96 | extracted | met |
 | iq | <= 420 uA | 407.3 |  |  |  | extracted | met |
 | iq_low | <= 200 uA | 407.3 |  |  |  | extracted | stretch, printed only |
-| shutdown | <= 1 uA | 0.05171 |  |  |  | extracted | met |
-| model_agreement | <= 3 dB | 0.198 | 0.905 | 0.436 | 0.464 | model | met |
-| model_psr | <= -26 dB | -27.84 | -26.47 | -26.28 | -30.04 | model | met |
-| step_after_startup | <= 120 mV | 113.4 | 88.81 | 124.3 | 133.7 | extracted | missed, listed open |
-| psr_box | <= -26 dB | -21.85 | -17.11 | -17.11 | -26.83 | extracted | missed, listed open |
-| psr_mid | <= -26 dB | -27.45 | -22.59 | -25.83 | -31.68 | extracted | missed, listed open |
-| psr_mismatch | <= -26 dB | -26.33 | -25.25 | -25.08 | -28.3 | extracted | missed, listed open |
-| undershoot_mismatch | <= 120 mV | 124.1 | 105.2 | 137.1 | 143.8 | extracted | missed, listed open |
-| phase_margin_mismatch | >= 45 deg | 45.88 |  |  |  | extracted | met |
-| release_overshoot | <= 120 mV | 135.5 | 113.1 | 161.9 | 145.6 | extracted | missed, listed open |
-| release_settle | <= 28 mV | 25.37 | 30.47 | 28.13 | 27.65 | extracted | missed, listed open |
-| release_dip | <= 28 mV | 25.37 | 30.47 | 28.13 | 14.54 | extracted | missed, listed open |
-| step_after_release | <= 120 mV | 160.7 | 184.6 | 208 | 162.2 | extracted | missed, listed open |
+| shutdown | <= 1 uA | 0.05179 |  |  |  | extracted | met |
+| model_agreement | <= 3 dB | 1.704 | 1.066 | 0.473 | 0.727 | model | met |
+| model_psr | <= -26 dB | -27.88 | -26.54 | -26.21 | -29.98 | model | met |
+| device_voltage | <= 1.95 V | 1.919 | 1.798 | 1.81 | 2.069 | extracted | missed, listed open |
+| device_voltage_ramp | <= 1.95 V | 1.927 | 1.766 | 1.799 | 2.032 | extracted | missed, listed open |
+| step_after_startup | <= 120 mV | 113.5 | 88.92 | 124.4 | 133.9 | extracted | missed, listed open |
+| psr_box | <= -26 dB | -21.87 | -17.1 | -17.1 | -26.71 | extracted | missed, listed open |
+| psr_mid | <= -26 dB | -27.54 | -22.64 | -25.84 | -31.56 | extracted | missed, listed open |
+| psr_mismatch | <= -26 dB | -26.81 | -25.15 | -24.79 | -28.52 | extracted | missed, listed open |
+| undershoot_mismatch | <= 120 mV | 126.7 | 108 | 139.3 | 143.5 | extracted | missed, listed open |
+| phase_margin_mismatch | >= 45 deg | 43.51 |  |  |  | extracted | missed, listed open |
+| release_overshoot | <= 120 mV | 136.2 | 113.2 | 162.3 | 146.1 | extracted | missed, listed open |
+| release_settle | <= 28 mV | 25.34 | 30.55 | 28.14 | 27.86 | extracted | missed, listed open |
+| release_dip | <= 28 mV | 25.34 | 30.55 | 28.14 | 14.59 | extracted | missed, listed open |
+| step_after_release | <= 120 mV | 160.8 | 184.5 | 207.9 | 162.9 | extracted | missed, listed open |
 | step_settle | <= 5 mV | 0 | 0.001 | 0.001 | 0.001 | extracted | met |
-| startup_box | <= 2 % | 0.509 | 1.379 | 1.379 | 0.1101 | extracted | met |
-| startup_settle_box | <= 5 mV | 0.088 | 0.167 | 0.167 | 0.039 | extracted | met |
-| startup_peak | <= 2 % | 8.938 | 15.62 | 6.664 | 7.843 | extracted | missed, listed open |
-| startup_peak_box | <= 2 % | 14.77 | 15.62 | 15.62 | 11.79 | extracted | missed, listed open |
-| phase_margin_box | >= 45 deg | 44.2 | 46.25 | 46.25 | 42.47 | extracted | missed, listed open |
-| undershoot_box | <= 120 mV | 141.1 | 143.7 | 143.7 | 138.6 | extracted | missed, listed open |
-| model_error | <= 3 dB | 0.662 | 0.905 | 0.436 | 0.678 | model | met |
+| startup_box | <= 2 % | 0.5093 | 1.381 | 1.381 | 0.1101 | extracted | met |
+| startup_settle_box | <= 5 mV | 0.088 | 0.164 | 0.164 | 0.039 | extracted | met |
+| startup_peak | <= 2 % | 8.992 | 9.87 | 6.792 | 7.979 | extracted | missed, listed open |
+| startup_peak_box | <= 2 % | 10.04 | 11.64 | 11.64 | 9.092 | extracted | missed, listed open |
+| phase_margin_box | >= 45 deg | 44.24 | 46.27 | 46.27 | 42.48 | extracted | missed, listed open |
+| undershoot_box | <= 120 mV | 141.3 | 143.9 | 143.9 | 139 | extracted | missed, listed open |
+| model_error | <= 3 dB | 1.704 | 1.066 | 0.612 | 0.901 | model | met |
 
-The rows missed are open in signoff/pending with their attempts in doc/failures.rst. Supply rejection and phase margin are met at the four corners, with 0.10 dB to spare at ss_hot and 1.25 degrees at ss_cold, and the margin over mismatch by 0.88 degrees; the split divider's ratio (0.815) and the buffer's divider capacitor trade the 10 MHz rejection against the margin. The load-step undershoot is met at tt and ss_cold and missed at ss_hot and ff_hot, and the release overshoot is met at ss_cold only. The dip after a release is met at tt and ff_hot and misses by 2.5 mV at ss_cold and 0.1 mV at ss_hot. The step settles within 1 uV peak-to-peak 10 us after it and every start-up over the supply and temperature box settles within 1.4 %, but the peak on start-up and re-enable reaches 15.6 % at ss_cold and 0.1 mA and 6.7 to 9.8 % at 10 mA.
+The rows missed are open in signoff/pending with their attempts in the design failures. Supply rejection and phase margin are met at the four corners, with 0.08 dB to spare at ss_hot and 1.27 degrees at ss_cold; the split divider's ratio (0.815) and the buffer's divider capacitor trade the 10 MHz rejection against the margin. Over 30 mismatch samples at tt the margin misses 45 degrees in 2 of 60 samples (43.5 and 44.6 degrees), since the devices added for the device voltage rows drew new samples. The load-step undershoot is met at tt and ss_cold and missed at ss_hot and ff_hot, and the release overshoot is met at ss_cold only. The dip after a release is met at tt and ff_hot and misses by 2.6 mV at ss_cold and 0.1 mV at ss_hot. The step settles within 1 uV peak-to-peak 10 us after it and every start-up over the supply and temperature box settles within 1.4 %, but the peak on start-up and re-enable reaches 6.8 to 9.9 % at 10 mA (1.8 % or less at 0.1 mA). Every transistor stays within the kit's 1.95 V over EN low, EN pulses and the supply ramp at tt (1.93 V at most), ss_cold and ss_hot, and reaches 2.07 V at ff_hot, where the supply is at 1.95 V and each enable edge lifts a few nodes beyond a rail for 10 to 50 ns.
 
 ### Supply current
 
@@ -90,9 +92,9 @@ Supply current less the load, in uA, at both ends of the supply (dc bench, ldo_c
 | corner | 0.1 mA, 1.7 V | 0.1 mA, 1.95 V | 1 mA, 1.7 V | 1 mA, 1.95 V | 10 mA, 1.7 V | 10 mA, 1.95 V | EN low, 1.7 V | EN low, 1.95 V |
 |---|---|---|---|---|---|---|---|---|
 | tt | 466 | 618 | 423 | 575 | 382 | 478 | 0.042 | 0.0704 |
-| ss_cold | 336 | 445 | 330 | 400 | 320 | 355 | 0.000322 | 0.000658 |
+| ss_cold | 336 | 445 | 330 | 400 | 320 | 355 | 0.000325 | 0.000662 |
 | ss_hot | 457 | 564 | 410 | 538 | 353 | 452 | 0.119 | 0.167 |
-| ff_hot | 662 | 746 | 611 | 745 | 514 | 673 | 8.42 | 12.3 |
+| ff_hot | 662 | 746 | 611 | 745 | 514 | 673 | 8.51 | 12.6 |
 
 The supply current spreads about two to one over the corners because the constant-gm reference sets the bias currents' gm rather than their value, and it rises with the supply because M_PSR's DC current is about (vdd - vsns)/R_D. The current with EN low at ff_hot is mostly the fast section's leakage at L = 0.15 um; the shutdown limit applies at tt.
 
@@ -123,7 +125,7 @@ The share of current follows from the gates. xb is 0.815 of gs, the buffer's gai
 
 ## Compensation
 
-The regulator has four feedback loops. The composite loop, measured by Tian's method between vsns and vout, is dominated by the output capacitor and crosses where the fast loop's transconductance (gm of the fast section times the FVF's gain A_x times the buffer's gain) meets 300 pF, near 50 to 85 MHz at 10 mA. The buffer's own loop runs at a gain of 1.5 and must be faster still, and its divider capacitor (XCF, 57 fF) lifts the gain above 20 MHz for the rejection at 10 MHz. XCF is set on the extracted core: at 10 mA the margin at ss_cold and the rejection at ss_hot trade about 3 degrees for 0.7 dB, and 5.2 um meets both with the track that the buffer's tail clamp added (Design failures, Margin on the extracted core, and Transistors beyond 1.95 V with EN low and on enable). With the new paths the split divider was raised from 0.8 to 0.815, which lowers the fast section's share and holds the margin over mismatch; in the CI run of 02cab43 the margin at ss_cold is 46.25 degrees, over mismatch 45.88 degrees, and psr at ss_hot -26.10 dB (doc/failures.rst, Margin over mismatch with the new paths).
+The regulator has four feedback loops. The composite loop, measured by Tian's method between vsns and vout, is dominated by the output capacitor and crosses where the fast loop's transconductance (gm of the fast section times the FVF's gain A_x times the buffer's gain) meets 300 pF, near 50 to 85 MHz at 10 mA. The buffer's own loop runs at a gain of 1.5 and must be faster still, and its divider capacitor (XCF, 57 fF) lifts the gain above 20 MHz for the rejection at 10 MHz. XCF is set on the extracted core: at 10 mA the margin at ss_cold and the rejection at ss_hot trade about 3 degrees for 0.7 dB, and 5.2 um meets both with the track that the buffer's tail clamp added (Design failures, Margin on the extracted core, and Transistors beyond 1.95 V with EN low and on enable). With the new paths the split divider was raised from 0.8 to 0.815, which lowers the fast section's share and holds the margin over mismatch; in the CI run of 6c7b749 the margin at ss_cold is 46.27 degrees and psr at ss_hot -26.08 dB, and the margin over mismatch misses 45 degrees in 2 of 60 samples (Design failures, Margin over mismatch with the new paths, and Transistors beyond 1.95 V with EN low and on enable).
 
 The slow loop's error amplifier is a two-stage Miller design with 1.27 pF and a 58 kOhm zero resistor. Below the coupling corner it drives both gates, through gs and through the divider to xb, and above it the fast loop holds VOUT and the error amplifier works on the slow section alone. The zero near 2 MHz keeps the slow loop's phase through that hand-over. The trim loop integrates x against the lower of 0.815 of gs and 0.8 V on a 10 pF capacitor and moves vb through the common gate's replica. It only centres x, crosses under 1 kHz and never interacts with the others. Its margin is the locked row tracking_phase_margin, taken with the loop broken at vb.
 
@@ -131,14 +133,14 @@ A clamp on gs keeps the error amplifier off its rail: a 1/50 replica of the slow
 
 The droop source and the release sink load VOUT with 15 pF and 3 pF through the 1/gm of common-gate devices that carry 5 uA, and their output devices have no gain at rest, so they add capacitance to VOUT above about 1 MHz and nothing else to the loops. With them the margin at ss_cold and 10 mA rose from 45.005 to 45.2 degrees and psr at ss_hot from -26.24 to -26.46 dB (doc/failures.rst, Droop source and Release sink).
 
-The loops in the CI run of 02cab43, ldo_core extracted:
+The loops in the CI run of 6c7b749, ldo_core extracted:
 
 | loop | bench | crossover over the corners | least margin |
 |---|---|---|---|
-| composite, 10 mA | loop | 53 to 70 MHz | 46.2 deg at ss_cold |
-| composite, 0.1 mA | loop | 2.7 to 3.9 MHz | 65.5 deg at ss_cold |
-| buffer | buffer_loop | above the composite crossover | 63.6 deg at ss_hot |
-| trim | tracking_loop | 69 Hz to 653 Hz | 88.9 deg at ss_cold |
+| composite, 10 mA | loop | 53 to 70 MHz | 46.3 deg at ss_cold |
+| composite, 0.1 mA | loop | 2.7 to 3.8 MHz | 65.5 deg at ss_cold |
+| buffer | buffer_loop | above the composite crossover | 63.9 deg at ss_hot |
+| trim | tracking_loop | 69 Hz to 651 Hz | 86.6 deg at ss_cold |
 
 ![loop_bode](loop_bode.png)
 
@@ -146,13 +148,13 @@ The return ratio of the composite loop at tt (loop bench, ldo_core extracted, `m
 
 ## Output capacitor
 
-The output capacitor is the dominant pole of every fast loop, so no external capacitor is needed and none may be added without a new stability check. It is 300 pF of MIM capacitance (sky130_fd_pr__cap_mim_m3_1) in 165 units of 30.15 x 30.15 um at 1.82 pF each, about 0.15 mm^2 of capacitor plate (spice/ldo_cout.spice, generated by scripts/gen_cout.py). 300 pF is set by the load step: the 10 mA step with a 5 ns edge must be held to 120 mV while the fast loop answers in a few nanoseconds, and the undershoot at tt is 119.2 mV (CI run of 02cab43).
+The output capacitor is the dominant pole of every fast loop, so no external capacitor is needed and none may be added without a new stability check. It is 300 pF of MIM capacitance (sky130_fd_pr__cap_mim_m3_1) in 165 units of 30.15 x 30.15 um at 1.82 pF each, about 0.15 mm^2 of capacitor plate (spice/ldo_cout.spice, generated by scripts/gen_cout.py). 300 pF is set by the load step: the 10 mA step with a 5 ns edge must be held to 120 mV while the fast loop answers in a few nanoseconds, and the undershoot at tt is 119.4 mV (CI run of 6c7b749).
 
 ## Load step, release and start-up
 
 ![load_release](load_release.png)
 
-VOUT on the 0.1 to 10 mA step and on the 10 to 0.1 mA release, each with a 5 ns edge, at every corner (loadstep and release benches, ldo_core extracted, `make plots` on 02cab43); the release comes 10 us after a real 0.1 to 10 mA step. The undershoot has a first minimum 7.5 to 8.5 ns after the edge, set by how fast the buffer pulls gf down, and then a plateau until the slow loop takes over. The droop source turns on about 10 ns after the edge and carries 1 to 6 mA, which lifts the plateau and carries a step that comes soon after a release, but it cannot reach the first minimum. On the release the pull-up turns the slow section off within about 10 ns and the clamp holds the error amplifier off its rail. VOUT stays over 1.4 V for about 1 us, because only the load discharges the output capacitor, and then dips under its value before the release by up to 30.5 mV (ss_cold) 1.4 to 1.8 us after the edge while the error amplifier leaves the clamp; it is back within 1 mV of its value before the release 3 us after the edge (vout_3u of the release bench, the CI run of 02cab43). At ss_cold the recovery from the step still rings near 20 MHz by about 15 mVpp from 1.3 to 1.9 us while the fast section returns to its share, and at ff_hot VOUT rises about 33 mV over its value near 1.85 us; no row judges that interval, and step_settle reads the settled tail.
+VOUT on the 0.1 to 10 mA step and on the 10 to 0.1 mA release, each with a 5 ns edge, at every corner (loadstep and release benches, ldo_core extracted, `make plots` on 02cab43); the release comes 10 us after a real 0.1 to 10 mA step. The undershoot has a first minimum 7.5 to 8.5 ns after the edge, set by how fast the buffer pulls gf down, and then a plateau until the slow loop takes over. The droop source turns on about 10 ns after the edge and carries 1 to 6 mA, which lifts the plateau and carries a step that comes soon after a release, but it cannot reach the first minimum. On the release the pull-up turns the slow section off within about 10 ns and the clamp holds the error amplifier off its rail. VOUT stays over 1.4 V for about 1 us, because only the load discharges the output capacitor, and then dips under its value before the release by up to 30.6 mV (ss_cold) 1.4 to 1.8 us after the edge while the error amplifier leaves the clamp; it is back within 1 mV of its value before the release 3 us after the edge (vout_3u of the release bench, the CI run of 6c7b749). At ss_cold the recovery from the step still rings near 20 MHz by about 15 mVpp from 1.3 to 1.9 us while the fast section returns to its share, and at ff_hot VOUT rises about 33 mV over its value near 1.85 us; no row judges that interval, and step_settle reads the settled tail.
 
 ![startup](startup.png)
 
@@ -161,6 +163,8 @@ VOUT during a 1 us supply ramp with resistive loads, and a 0.1 to 10 mA step at 
 ![startup_box](startup_box.png)
 
 The same start-up at 10 mA at both supply ends and both temperature ends, at tt and the slow and fast corners (`make plots` on 02cab43). Before the bias is up VOUT follows the ramp to about 1 V and falls back. As the soft start brings the reference up and the core is enabled, VOUT overshoots to about 1.55 V near 3 to 3.5 us at -40 C and 1.95 V, and settles by 5 us. The project rows startup_peak and startup_peak_box now judge the peak over the ramp and over re-enable with the supply up, and are open (signoff/pending).
+
+With EN low every bias is off, and each node that a capacitor or a falling gate could carry beyond a rail is held: the droop source's and release sink's capacitor plates follow vout, xb follows x, and the trim OTA's tails and the reference's source and start-up nodes are held, while a clamp gated from the split divider keeps the buffer's tail off vss as the core is enabled. The rows device_voltage and device_voltage_ramp read the largest voltage across any two terminals of every transistor over EN low for 0.2, 2 and 100 us and over the supply ramp, at 10 mA, 0.1 mA and no load. At ff_hot, with 1.95 V of supply, the enable edges still lift pbias, up and nmirror in the buffer by up to 0.12 V beyond a rail for 10 to 50 ns.
 
 ![spikes](spikes.png)
 
@@ -178,7 +182,7 @@ A self-checking testbench (model/tb_model.sv) runs the model in Icarus in `make 
 
 ![ldo_core_layout](ldo_core_layout.png)
 
-ldo_core is 138.8 x 67.3 um, drawn by layout/core.py with klayout.db. The coupling capacitor XCC sits below the FVF beside the buffer's input, with its bottom plate on xb, and the split divider stays in the schematic leaf ldo_track. signoff/core.toml holds the core to zero DRC errors, an LVS match and a buffer bandwidth of 150 MHz or more on the extracted netlist (326, 288, 278 and 390 MHz).
+ldo_core is 138.8 x 68.0 um, drawn by layout/core.py with klayout.db. The coupling capacitor XCC sits below the FVF beside the buffer's input, with its bottom plate on xb, and the split divider stays in the schematic leaf ldo_track. The buffer's tail clamp XM29 takes its gate from the divider's tap xt, a port of its own, so that its wiring stays off xb. signoff/core.toml holds the core to zero DRC errors, an LVS match and a buffer bandwidth of 150 MHz or more on the extracted netlist (326.7, 286.6, 277.6 and 390.6 MHz, on the circuit of 6c7b749).
 
 ## Planted faults
 
