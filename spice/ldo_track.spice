@@ -12,7 +12,7 @@ XMTPOFF tapb enp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 XMTPLOW xt enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ holds xt, xb and the buffer input at vss with EN low, so the coupling capacitor starts empty
 * the arms' poly capacitance stays behind XRISO, because x sees xb through XCC
 XRISO xt xb vss sky130_fd_pr__res_high_po w=0.35 l=54 $ 50 kOhm, about 5 fF on xb instead of 35
-XMXB x enn xb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ ties xb to x with EN low, so x falling with vout cannot carry xb under vss through XCC
+XMXB x enn xb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ ties xb to x with EN low, so x falling with vout cannot carry xb under vss through XCC; least width, since xb and x carry the 10 MHz rejection
 
 * injector gate filter
 * M_PSR's gate is held above 160 kHz, because a replica that follows vsns raises the injection as VOUT falls and collapses a 10 mA step at ff 85 C

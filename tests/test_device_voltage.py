@@ -81,10 +81,13 @@ class DeviceVoltage(unittest.TestCase):
         self.assertAlmostEqual(figure, 2.6, delta=TOLERANCE_V)
         self.assertEqual(devices[0][:2], ("x1.m2", "d-b"))
 
-    def test_missing_raw_fails(self):
-        status, output = self.run_case(after=lambda folder: os.remove(os.path.join(folder, "stress.raw")))
+    def assert_fails(self, status, output):
         self.assertNotEqual(status, 0, output)
         self.assertNotIn("terminal_v", output)
+
+    def test_missing_raw_fails(self):
+        status, output = self.run_case(after=lambda folder: os.remove(os.path.join(folder, "stress.raw")))
+        self.assert_fails(status, output)
 
     def test_cut_raw_fails(self):
         def cut(folder):
@@ -94,19 +97,16 @@ class DeviceVoltage(unittest.TestCase):
             with open(path, "wb") as stream:
                 stream.write(data[:-100])
         status, output = self.run_case(after=cut)
-        self.assertNotEqual(status, 0, output)
-        self.assertNotIn("terminal_v", output)
+        self.assert_fails(status, output)
 
     def test_unsaved_node_fails(self):
         status, output = self.run_case([("tran 10n 4u", "save v(drain)\ntran 10n 4u")])
-        self.assertNotEqual(status, 0, output)
-        self.assertNotIn("terminal_v", output)
+        self.assert_fails(status, output)
 
     def test_no_transistor_fails(self):
         status, output = self.run_case([("m1 drain gate 0 0 nsyn w=1u l=1u", "r1 drain gate 1k"),
                                         ("m2 top 0 0 0 nsyn w=1u l=1u", "r2 top 0 1k")])
-        self.assertNotEqual(status, 0, output)
-        self.assertNotIn("terminal_v", output)
+        self.assert_fails(status, output)
 
     def test_garbled_device_line_fails(self):
         def garble(folder):
@@ -116,8 +116,7 @@ class DeviceVoltage(unittest.TestCase):
             with open(path, "w") as stream:
                 stream.write(re.sub(r"(: m1) drain gate 0 0 .*", r"\1 drain", text))
         status, output = self.run_case(after=garble)
-        self.assertNotEqual(status, 0, output)
-        self.assertNotIn("terminal_v", output)
+        self.assert_fails(status, output)
 
 
 if __name__ == "__main__":

@@ -83,7 +83,7 @@ Each row of the specification and of the project is listed with its limit and it
 | undershoot_box | <= 120 mV | 141.3 | 143.9 | 143.9 | 139 | extracted | missed, listed open |
 | model_error | <= 3 dB | 1.704 | 1.066 | 0.612 | 0.901 | model | met |
 
-The rows missed are open in signoff/pending with their attempts in the design failures. Supply rejection and phase margin are met at the four corners, with 0.08 dB to spare at ss_hot and 1.27 degrees at ss_cold; the split divider's ratio (0.815) and the buffer's divider capacitor trade the 10 MHz rejection against the margin. Over 30 mismatch samples at tt the margin misses 45 degrees in 2 of 60 samples (43.5 and 44.6 degrees), since the devices added for the device voltage rows drew new samples. The load-step undershoot is met at tt and ss_cold and missed at ss_hot and ff_hot, and the release overshoot is met at ss_cold only. The dip after a release is met at tt and ff_hot and misses by 2.6 mV at ss_cold and 0.1 mV at ss_hot. The step settles within 1 uV peak-to-peak 10 us after it and every start-up over the supply and temperature box settles within 1.4 %, but the peak on start-up and re-enable reaches 6.8 to 9.9 % at 10 mA (1.8 % or less at 0.1 mA). Every transistor stays within the kit's 1.95 V over EN low, EN pulses and the supply ramp at tt (1.93 V at most), ss_cold and ss_hot, and reaches 2.07 V at ff_hot, where the supply is at 1.95 V and each enable edge lifts a few nodes beyond a rail for 10 to 50 ns.
+The rows missed are open in signoff/pending with their attempts in the design failures. Supply rejection and phase margin are met at the four corners, with 0.08 dB to spare at ss_hot and 1.27 degrees at ss_cold; the split divider's ratio (0.815) and the buffer's divider capacitor trade the 10 MHz rejection against the margin. Over 30 mismatch samples at tt the margin misses 45 degrees in 2 of 60 samples (43.5 and 44.6 degrees), since the devices added for the device voltage rows drew new samples. The load-step undershoot is met at tt and ss_cold and missed at ss_hot and ff_hot, and the release overshoot is met at ss_cold only. The dip after a release is met at tt and ff_hot and misses by 2.6 mV at ss_cold and 0.1 mV at ss_hot. The step settles within 1 uV peak-to-peak 10 us after it and every start-up over the supply and temperature box settles within 1.4 %, but the peak on start-up and re-enable reaches 6.8 to 9.9 % at 10 mA (1.8 % or less at 0.1 mA). Every transistor stays within the kit's 1.95 V over EN low, EN pulses and the supply ramp at tt, ss_cold and ss_hot, and reaches about 2.01 V at ff_hot, where the supply is at 1.95 V and each enable edge lifts a few nodes beyond a rail for 10 to 50 ns.
 
 ### Supply current
 
@@ -164,7 +164,7 @@ VOUT during a 1 us supply ramp with resistive loads, and a 0.1 to 10 mA step at 
 
 The same start-up at 10 mA at both supply ends and both temperature ends, at tt and the slow and fast corners (`make plots` on 02cab43). Before the bias is up VOUT follows the ramp to about 1 V and falls back. As the soft start brings the reference up and the core is enabled, VOUT overshoots to about 1.55 V near 3 to 3.5 us at -40 C and 1.95 V, and settles by 5 us. The project rows startup_peak and startup_peak_box now judge the peak over the ramp and over re-enable with the supply up, and are open (signoff/pending).
 
-With EN low every bias is off, and each node that a capacitor or a falling gate could carry beyond a rail is held: the droop source's and release sink's capacitor plates follow vout, xb follows x, and the trim OTA's tails and the reference's source and start-up nodes are held, while a clamp gated from the split divider keeps the buffer's tail off vss as the core is enabled. The rows device_voltage and device_voltage_ramp read the largest voltage across any two terminals of every transistor over EN low for 0.2, 2 and 100 us and over the supply ramp, at 10 mA, 0.1 mA and no load. At ff_hot, with 1.95 V of supply, the enable edges still lift pbias, up and nmirror in the buffer by up to 0.12 V beyond a rail for 10 to 50 ns.
+With EN low every bias is off, and each node that a capacitor or a falling gate could carry beyond a rail is held: the droop source's and release sink's capacitor plates follow vout, xb follows x, and the trim OTA's tails and the reference's source and start-up nodes are held, while a clamp gated from the split divider keeps the buffer's tail off vss as the core is enabled. The rows device_voltage and device_voltage_ramp read the largest voltage across any two terminals of every transistor over EN low for 0.2, 2 and 100 us and over the supply ramp, at 10 mA, 0.1 mA and no load. At ff_hot, with 1.95 V of supply, the enable edges still kick nodes of the bias, the error amplifier and the buffer by 20 to 80 mV beyond a rail for 10 to 50 ns.
 
 ![spikes](spikes.png)
 
