@@ -40,7 +40,7 @@ The sign-off corners are these, and every table below refers to them by name:
 
 ## Electrical characteristics
 
-Each row of the specification and of the project is listed with its limit and its worst figure at each corner, over the row's loads, supplies, temperatures or mismatch samples. The column "from" says where the figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-12-25 on a clean clone of commit 6c7b749 with an empty HOME. The table is printed by scripts/results_table.py from that run.
+Each row of the specification and of the project is listed with its limit and its worst figure at each corner, over the row's loads, supplies, temperatures or mismatch samples. The column "from" says where the figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-12-25 on a clean clone of commit 211949f with an empty HOME (the circuit of 6c7b749, with the stress benches integrating with Gear). The table is printed by scripts/results_table.py from that run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|
@@ -62,8 +62,8 @@ Each row of the specification and of the project is listed with its limit and it
 | shutdown | <= 1 uA | 0.05179 |  |  |  | extracted | met |
 | model_agreement | <= 3 dB | 1.704 | 1.066 | 0.473 | 0.727 | model | met |
 | model_psr | <= -26 dB | -27.88 | -26.54 | -26.21 | -29.98 | model | met |
-| device_voltage | <= 1.95 V | 1.919 | 1.798 | 1.81 | 2.069 | extracted | missed, listed open |
-| device_voltage_ramp | <= 1.95 V | 1.927 | 1.766 | 1.799 | 2.032 | extracted | missed, listed open |
+| device_voltage | <= 1.95 V | 1.871 | 1.769 | 1.753 | 2.013 | extracted | missed, listed open |
+| device_voltage_ramp | <= 1.95 V | 1.867 | 1.747 | 1.751 | 1.984 | extracted | missed, listed open |
 | step_after_startup | <= 120 mV | 113.5 | 88.92 | 124.4 | 133.9 | extracted | missed, listed open |
 | psr_box | <= -26 dB | -21.87 | -17.1 | -17.1 | -26.71 | extracted | missed, listed open |
 | psr_mid | <= -26 dB | -27.54 | -22.64 | -25.84 | -31.56 | extracted | missed, listed open |
