@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Each line below is a failing case that the review or a later reading of the plan showed, with its severity, the fix in this design and the bench or run that covers it. Rows 1 to 13 are the first review, rows 14 and 15 the second, and rows 16 to 19 were found while the first cut was simulated. Rows C1 to C9 are the review of the first cut. Rows 20 to 27 are the review of the re-centred fast path, made on its proposal before it was simulated. Row 28 was found in its start-up waveforms, row 29 in the crossings run and row 30 on the extracted core. Rows D1 to D11 are the review of the regulator with its core and model, which put it through a load release and read each pass section's current after every transient. Rows E1 to E10 are the review of the coupled fast path, made on its proposal before it was simulated. Rows F1 to F8 are the review of the coupled fast path as built, which put it through sequences that no row covered, and rows G1 to G8 the review of the proposed large-signal paths (droop source, release sink, enable preset), made on the proposal before it was simulated. Row H1 was found by reading the voltage across every transistor.
+The plan was reviewed before any circuit was designed. Each line below is a failing case that the review or a later reading of the plan showed, with its severity, the fix in this design and the bench or run that covers it. Rows 1 to 13 are the first review, rows 14 and 15 the second, and rows 16 to 19 were found while the first cut was simulated. Rows C1 to C9 are the review of the first cut. Rows 20 to 27 are the review of the re-centred fast path, made on its proposal before it was simulated. Row 28 was found in its start-up waveforms, row 29 in the crossings run and row 30 on the extracted core. Rows D1 to D11 are the review of the regulator with its core and model, which put it through a load release and read each pass section's current after every transient. Rows E1 to E10 are the review of the coupled fast path, made on its proposal before it was simulated. Rows F1 to F8 are the review of the coupled fast path as built, which put it through sequences that no row covered, and rows G1 to G8 the review of the proposed large-signal paths (droop source, release sink, enable preset), made on the proposal before it was simulated. Row H1 was found by reading the voltage across every transistor, and row H2 by reading x for milliseconds after a release and a power-up.
 
 .. list-table::
    :header-rows: 1
@@ -402,3 +402,8 @@ The plan was reviewed before any circuit was designed. Each line below is a fail
      - serious
      - Each node is held or clamped.
      - device_voltage, device_voltage_ramp (open at ff_hot)
+   * - H2
+     - The datasheet said the share returns within 2 us and the trim loop never interacts; x takes milliseconds after a release or enable, and until then rejection and undershoot are worse.
+     - serious
+     - Datasheet corrected; no circuit change.
+     - step_after_release (open)
