@@ -16,10 +16,6 @@ rload vout 0 {rload}
 
 .nodeset v(vout)=1.4
 
-* Gear integration is used because the trapezoidal rule rings at the enable edges: at 50 ns steps it read
-* peaks up to 60 mV high, where Gear stays within 3 mV of the trapezoidal rule at 0.1 ns steps.
-.option method=gear
-
 .control
 * the run goes on 10 us after EN returns, and VOUT is read 0.1 us before its end, off the run's last point
 let run_end = 11u + off
@@ -33,10 +29,13 @@ meas tran vout_end find v(vout) at=$read_end
 print vout_before vout_end
 
 * a regulator parked away from 1.4 V before EN falls or after it returns ran another sequence
-if abs(vout_before - 1.4) > 0.07
+* an if on a missing vector takes its else branch with only a warning, so the error is raised there
+if abs(vout_before - 1.4) <= 0.07
+else
   echo "Error: VOUT before EN falls is not at the designed operating point"
 end
-if abs(vout_end - 1.4) > 0.07
+if abs(vout_end - 1.4) <= 0.07
+else
   echo "Error: VOUT 10 us after EN returns is not at the designed operating point"
 end
 .endc

@@ -12,10 +12,6 @@ rref vrs vr 10k
 ren sup en 1k
 rload vout 0 {rload}
 
-* Gear integration is used because the trapezoidal rule rings at the enable edges: at 50 ns steps it read
-* peaks up to 60 mV high, where Gear stays within 3 mV of the trapezoidal rule at 0.1 ns steps.
-.option method=gear
-
 .control
 tran 5n 30u 0 50n
 
@@ -23,7 +19,9 @@ meas tran vout_end find v(vout) at=30u
 print vout_end
 
 * a regulator parked away from 1.4 V after the ramp ran another sequence
-if abs(vout_end - 1.4) > 0.07
+* an if on a missing vector takes its else branch with only a warning, so the error is raised there
+if abs(vout_end - 1.4) <= 0.07
+else
   echo "Error: VOUT 29 us after the ramp is not at the designed operating point"
 end
 .endc

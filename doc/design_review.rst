@@ -403,7 +403,7 @@ The plan was reviewed before any circuit was designed. Each line below is a fail
      - Each node is held or clamped.
      - device_voltage, device_voltage_ramp (open at ff_hot)
    * - H2
-     - The datasheet said the share returns within 2 us and the trim loop never interacts; x takes milliseconds after a release or enable, and until then rejection and undershoot are worse.
+     - The datasheet said the share returns within 2 us and the trim loop never interacts; x takes milliseconds after a release or enable, with the undershoot, and at ff_hot the rejection, worse meanwhile.
      - serious
-     - Datasheet corrected; no circuit change.
+     - Datasheet corrected.
      - step_after_release (open)

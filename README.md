@@ -34,7 +34,7 @@ en─┤ldo_bias├ib─┤ ldo_ea   ├── gs ─┬──┤ ldo_fvf      x
 
 ## Results
 
-The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-12-25 on a clean clone of commit 211949f with an empty HOME (the circuit of 6c7b749, with the stress benches integrating with Gear). The column "from" says where each figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. Each cell is the worst over the row's loads, supplies, temperatures or samples at that corner. The table is printed by `scripts/results_table.py` from the run's spec/values.csv, with each row's status as signoff gave it; a missed row stands in signoff/pending with its reason.
+The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-12-25 on a clean clone of commit 211949f with an empty HOME (the circuit of 6c7b749), but for the rows device_voltage and device_voltage_ramp, which are from `signoff sim signoff/letsplit.toml stress stress_ramp` at the four corners after the stress benches' integration tolerances were tightened (ldo_core extracted, same circuit). The column "from" says where each figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. Each cell is the worst over the row's loads, supplies, temperatures or samples at that corner. The table is printed by `scripts/results_table.py` from the run's spec/values.csv, with each row's status as signoff gave it; a missed row stands in signoff/pending with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|
@@ -56,8 +56,8 @@ The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-
 | shutdown | <= 1 uA | 0.05179 |  |  |  | extracted | met |
 | model_agreement | <= 3 dB | 1.704 | 1.066 | 0.473 | 0.727 | model | met |
 | model_psr | <= -26 dB | -27.88 | -26.54 | -26.21 | -29.98 | model | met |
-| device_voltage | <= 1.95 V | 1.871 | 1.769 | 1.753 | 2.013 | extracted | missed, listed open |
-| device_voltage_ramp | <= 1.95 V | 1.867 | 1.747 | 1.751 | 1.984 | extracted | missed, listed open |
+| device_voltage | <= 1.95 V | 1.868 | 1.861 | 1.758 | 2.015 | extracted | missed, listed open |
+| device_voltage_ramp | <= 1.95 V | 1.868 | 1.755 | 1.754 | 1.985 | extracted | missed, listed open |
 | step_after_startup | <= 120 mV | 113.5 | 88.92 | 124.4 | 133.9 | extracted | missed, listed open |
 | psr_box | <= -26 dB | -21.87 | -17.1 | -17.1 | -26.71 | extracted | missed, listed open |
 | psr_mid | <= -26 dB | -27.54 | -22.64 | -25.84 | -31.56 | extracted | missed, listed open |

@@ -40,7 +40,7 @@ The sign-off corners are these, and every table below refers to them by name:
 
 ## Electrical characteristics
 
-Each row of the specification and of the project is listed with its limit and its worst figure at each corner, over the row's loads, supplies, temperatures or mismatch samples. The column "from" says where the figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-12-25 on a clean clone of commit 211949f with an empty HOME (the circuit of 6c7b749, with the stress benches integrating with Gear). The table is printed by scripts/results_table.py from that run.
+Each row of the specification and of the project is listed with its limit and its worst figure at each corner, over the row's loads, supplies, temperatures or mismatch samples. The column "from" says where the figure comes from: "extracted" is the regulator with ldo_core extracted by Magic (capacitance only) and the other blocks as schematics, "schematic" is the buffer alone as a schematic, and "model" is the real-number model with parameters from block runs at the same corner. The figures are from the `signoff run signoff/letsplit.toml` of .ci/run on 2026-12-25 on a clean clone of commit 211949f with an empty HOME (the circuit of 6c7b749), but for the rows device_voltage and device_voltage_ramp, which are from `signoff sim signoff/letsplit.toml stress stress_ramp` at the four corners after the stress benches' integration tolerances were tightened (ldo_core extracted, same circuit). The table is printed by scripts/results_table.py from that run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|
@@ -62,8 +62,8 @@ Each row of the specification and of the project is listed with its limit and it
 | shutdown | <= 1 uA | 0.05179 |  |  |  | extracted | met |
 | model_agreement | <= 3 dB | 1.704 | 1.066 | 0.473 | 0.727 | model | met |
 | model_psr | <= -26 dB | -27.88 | -26.54 | -26.21 | -29.98 | model | met |
-| device_voltage | <= 1.95 V | 1.871 | 1.769 | 1.753 | 2.013 | extracted | missed, listed open |
-| device_voltage_ramp | <= 1.95 V | 1.867 | 1.747 | 1.751 | 1.984 | extracted | missed, listed open |
+| device_voltage | <= 1.95 V | 1.868 | 1.861 | 1.758 | 2.015 | extracted | missed, listed open |
+| device_voltage_ramp | <= 1.95 V | 1.868 | 1.755 | 1.754 | 1.985 | extracted | missed, listed open |
 | step_after_startup | <= 120 mV | 113.5 | 88.92 | 124.4 | 133.9 | extracted | missed, listed open |
 | psr_box | <= -26 dB | -21.87 | -17.1 | -17.1 | -26.71 | extracted | missed, listed open |
 | psr_mid | <= -26 dB | -27.54 | -22.64 | -25.84 | -31.56 | extracted | missed, listed open |
@@ -83,7 +83,7 @@ Each row of the specification and of the project is listed with its limit and it
 | undershoot_box | <= 120 mV | 141.3 | 143.9 | 143.9 | 139 | extracted | missed, listed open |
 | model_error | <= 3 dB | 1.704 | 1.066 | 0.612 | 0.901 | model | met |
 
-The rows missed are open in signoff/pending with their attempts in the design failures. Supply rejection and phase margin are met at the four corners, with 0.08 dB to spare at ss_hot and 1.27 degrees at ss_cold; the split divider's ratio (0.815) and the buffer's divider capacitor trade the 10 MHz rejection against the margin. The rejection figures hold once the trim loop has settled. After power-up or an enable, x starts from its preset, and at ff_hot the rejection misses -26 dB for milliseconds. Over 30 mismatch samples at tt the margin misses 45 degrees in 2 of 60 samples (43.5 and 44.6 degrees), since the devices added for the device voltage rows drew new samples. The load-step undershoot is met at tt and ss_cold and missed at ss_hot and ff_hot, and the release overshoot is met at ss_cold only. The dip after a release is met at tt and ff_hot and misses by 2.6 mV at ss_cold and 0.1 mV at ss_hot. The step settles within 1 uV peak-to-peak 10 us after it and every start-up over the supply and temperature box settles within 1.4 %, but the peak on start-up and re-enable reaches 6.8 to 9.9 % at 10 mA (1.8 % or less at 0.1 mA). Every transistor stays within the kit's 1.95 V over EN low, EN pulses and the supply ramp at tt, ss_cold and ss_hot, and reaches about 2.01 V at ff_hot, where the supply is at 1.95 V and each enable edge lifts a few nodes beyond a rail for 10 to 50 ns.
+The rows missed are open in signoff/pending with their attempts in the design failures. Supply rejection and phase margin are met at the four corners, with 0.08 dB to spare at ss_hot and 1.27 degrees at ss_cold; the split divider's ratio (0.815) and the buffer's divider capacitor trade the 10 MHz rejection against the margin. The rejection figures hold once the trim loop has settled (Supply rejection). Over 30 mismatch samples at tt the margin misses 45 degrees in 2 of 60 samples (43.5 and 44.6 degrees), since the devices added for the device voltage rows drew new samples. The load-step undershoot is met at tt and ss_cold and missed at ss_hot and ff_hot, and the release overshoot is met at ss_cold only. The dip after a release is met at tt and ff_hot and misses by 2.6 mV at ss_cold and 0.1 mV at ss_hot. The step settles within 1 uV peak-to-peak 10 us after it and every start-up over the supply and temperature box settles within 1.4 %, but the peak on start-up and re-enable reaches 6.8 to 9.9 % at 10 mA (1.8 % or less at 0.1 mA). Every transistor stays within the kit's 1.95 V over EN low, EN pulses and the supply ramp at tt, ss_cold and ss_hot, and reaches 2.015 V at ff_hot, where the supply is at 1.95 V and each enable edge lifts a few nodes beyond a rail for 10 to 50 ns.
 
 ### Supply current
 
@@ -113,13 +113,13 @@ Output noise at 10 mA with the reference fed through 10 kOhm (noise bench, ldo_c
 
 ![psr](psr.png)
 
-Supply rejection at every corner and both loads, with ldo_core extracted, and the model's tones as markers (`make plots` on 02cab43). At 10 mA the rejection falls with frequency as the fast loop's gain falls and reaches the limit near 10 MHz. At 0.1 mA the rejection is -35 dB or better over the band: the hand-over between the two paths near the coupling corner shows no hump, because the slow section keeps its share at light load. The rejection figures hold once the trim loop has settled. After power-up or an enable, x starts from its preset, and at ff_hot the rejection misses -26 dB for milliseconds.
+Supply rejection at every corner and both loads, with ldo_core extracted, and the model's tones as markers (`make plots` on 02cab43). At 10 mA the rejection falls with frequency as the fast loop's gain falls and reaches the limit near 10 MHz. At 0.1 mA the rejection is -35 dB or better over the band: the hand-over between the two paths near the coupling corner shows no hump, because the slow section keeps its share at light load. The rejection figures hold once the trim loop has settled. After power-up or an enable the trim integrator starts cleared, so x starts off its settled level, and at ff_hot the rejection misses -26 dB for milliseconds (read with the trim integrator held at its state at a time after a 1 us supply ramp, ldo_core extracted; no bench of the project makes this reading).
 
 ## Split ratio
 
 The fast section is 400 um of the 1900 um total (21 %). The width was swept from 20 to 50 % of the total at tt under 100 mVpp supply ripple at 0.1, 1 and 10 MHz, with the total held (`make split`, doc/split_sweep.rst, on the schematic without wiring loads, before the fast path was coupled). No share clipped the fast section or its gate, so the width is set by the load step: 400 um sources the whole 10 mA step at ss -40 C with gf at 0.25 V and 0.3 V across it.
 
-The share of current follows from the gates. xb is 0.815 of gs, the buffer's gain is 1.5 and its tap current adds 50 mV, so at DC gf = 1.22 gs + 50 mV. The fast section carries 24 to 40 % of 10 mA over the corners, and the slow section keeps about 77 uA at 0.1 mA and ff_hot (`make op` on 02cab43, schematic: operating_point and release_probe), where a smaller share lets the slow loop ring at the hand-over between the two paths (doc/failures.rst, Hand-over ringing at light load). After a load change x returns only with the trim loop, over milliseconds, and a 0.1 to 10 mA step in that time misses 120 mV at every corner (step_after_release).
+The share of current follows from the gates. xb is 0.815 of gs, the buffer's gain is 1.5 and its tap current adds 50 mV, so at DC gf = 1.22 gs + 50 mV. The fast section carries 24 to 40 % of 10 mA over the corners, and the slow section keeps about 77 uA at 0.1 mA and ff_hot (`make op` on 02cab43, schematic: operating_point and release_probe), where a smaller share lets the slow loop ring at the hand-over between the two paths (doc/failures.rst, Hand-over ringing at light load). After a load change x returns only with the trim loop, over milliseconds, and until it has, a 0.1 to 10 mA step undershoots more than from the settled point: 0.5 to 3 us after a release it misses 120 mV at every corner (step_after_release).
 
 ![split_sweep](split_sweep.png)
 
@@ -127,7 +127,7 @@ The share of current follows from the gates. xb is 0.815 of gs, the buffer's gai
 
 The regulator has four feedback loops. The composite loop, measured by Tian's method between vsns and vout, is dominated by the output capacitor and crosses where the fast loop's transconductance (gm of the fast section times the FVF's gain A_x times the buffer's gain) meets 300 pF, near 50 to 85 MHz at 10 mA. The buffer's own loop runs at a gain of 1.5 and must be faster still, and its divider capacitor (XCF, 57 fF) lifts the gain above 20 MHz for the rejection at 10 MHz. XCF is set on the extracted core: at 10 mA the margin at ss_cold and the rejection at ss_hot trade about 3 degrees for 0.7 dB, and 5.2 um meets both with the track that the buffer's tail clamp added (Design failures, Margin on the extracted core, and Transistors beyond 1.95 V with EN low and on enable). With the new paths the split divider was raised from 0.8 to 0.815, which lowers the fast section's share and holds the margin over mismatch; in the CI run of 6c7b749 the margin at ss_cold is 46.27 degrees and psr at ss_hot -26.08 dB, and the margin over mismatch misses 45 degrees in 2 of 60 samples (Design failures, Margin over mismatch with the new paths, and Transistors beyond 1.95 V with EN low and on enable).
 
-The slow loop's error amplifier is a two-stage Miller design with 1.27 pF and a 58 kOhm zero resistor. Below the coupling corner it drives both gates, through gs and through the divider to xb, and above it the fast loop holds VOUT and the error amplifier works on the slow section alone. The zero near 2 MHz keeps the slow loop's phase through that hand-over. The trim loop integrates x against the lower of 0.815 of gs and 0.8 V on a 10 pF capacitor and moves vb through the common gate's replica. It only centres x and crosses under 1 kHz. After an enable or a load release, x takes milliseconds to reach its settled level, and until then the rejection and the undershoot are worse than the tables give. Its margin is the locked row tracking_phase_margin, taken with the loop broken at vb.
+The slow loop's error amplifier is a two-stage Miller design with 1.27 pF and a 58 kOhm zero resistor. Below the coupling corner it drives both gates, through gs and through the divider to xb, and above it the fast loop holds VOUT and the error amplifier works on the slow section alone. The zero near 2 MHz keeps the slow loop's phase through that hand-over. The trim loop integrates x against the lower of 0.815 of gs and 0.8 V on a 10 pF capacitor and moves vb through the common gate's replica. It only centres x and crosses under 1 kHz. After an enable or a load release, x takes milliseconds to reach its settled level, and until then the undershoot is worse than the tables give, and at ff_hot after an enable so is the rejection. Its margin is the locked row tracking_phase_margin, taken with the loop broken at vb.
 
 A clamp on gs keeps the error amplifier off its rail: a 1/50 replica of the slow section lifts the first stage's output when the slow section's current falls under about 2 uA while the slow loop starts, and under about 5 uA once the soft-start bypass has closed, so gs winds up less after a load release. A pull-up from vdd, gated by gf and sourcing gs, lifts the slow gate when the fast loop turns its own section off on a load release, and is off at the normal offset between the gates. It sits in ldo_assist behind a switch that the delayed enable closes, because with gf held at vdd it would hold the slow section off.
 
@@ -164,7 +164,7 @@ VOUT during a 1 us supply ramp with resistive loads, and a 0.1 to 10 mA step at 
 
 The same start-up at 10 mA at both supply ends and both temperature ends, at tt and the slow and fast corners (`make plots` on 02cab43). Before the bias is up VOUT follows the ramp to about 1 V and falls back. As the soft start brings the reference up and the core is enabled, VOUT overshoots to about 1.55 V near 3 to 3.5 us at -40 C and 1.95 V, and settles by 5 us. The project rows startup_peak and startup_peak_box now judge the peak over the ramp and over re-enable with the supply up, and are open (signoff/pending).
 
-With EN low every bias is off, and each node that a capacitor or a falling gate could carry beyond a rail is held: the droop source's and release sink's capacitor plates follow vout, xb follows x, and the trim OTA's tails and the reference's source and start-up nodes are held, while a clamp gated from the split divider keeps the buffer's tail off vss as the core is enabled. The rows device_voltage and device_voltage_ramp read the largest voltage across any two terminals of every transistor over EN low for 0.2, 2 and 100 us and over the supply ramp, at 10 mA, 0.1 mA and no load. At ff_hot, with 1.95 V of supply, the enable edges still kick nodes of the bias, the error amplifier and the buffer by 20 to 80 mV beyond a rail for 10 to 50 ns.
+With EN low every bias is off, and each node that a capacitor or a falling gate could carry beyond a rail is held: the droop source's and release sink's capacitor plates follow vout, xb follows x, and the trim OTA's tails and the reference's source and start-up nodes are held, while a clamp gated from the split divider holds the buffer's tail as the core is enabled, though at ss_cold after 2 us with EN low it still falls 0.16 V under vss. The rows device_voltage and device_voltage_ramp read the largest voltage across any two terminals of every transistor over EN low for 0.2, 2 and 100 us and over the supply ramp, at 10 mA, 0.1 mA and no load. At ff_hot, with 1.95 V of supply, the enable edges still kick nodes of the bias, the error amplifier and the buffer by 20 to 80 mV beyond a rail for 10 to 50 ns.
 
 ![spikes](spikes.png)
 
